@@ -1,0 +1,25 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim test pytest signoff pending model-bench
+
+sim:
+	$(SIGNOFF) sim signoff/wattkin.toml function --corner tt
+
+test: pytest
+	@status=0; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@cat signoff/pending
+
+model-bench:
+	@echo "model-bench: the behavioural model is not built yet" >&2; exit 1

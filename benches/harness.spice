@@ -1,0 +1,25 @@
+* photovoltaic cell
+rcell vin_src vin_cell 1k
+ccell vin_cell 0 1n
+vin_meter vin_cell vin_pin 0
+
+* clock at the cell's swing
+vsquare square 0 pulse(0 1 0 10n 10n 490n 1u)
+bclock clock_src 0 v = v(vin_src) * v(square)
+rclock clock_src clock_meter_in 1k
+vclk_meter clock_meter_in clk_pin 0
+
+* reference
+rref vref_src vref_pin 10k
+
+* bias sink, an nmos mirror fed by the 50 na bench current
+ibias_ref 0 bias_gate 50n
+xbias_diode bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbias_out ibias_pin bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* load with the compliance of a real sink
+vload_meter vout load_node 0
+bload load_node 0 i = v(load_level) * (1 - exp(-v(load_node) / 0.05))
+
+* trim code 4
+xdut vin_pin 0 clk_pin vref_pin ibias_pin vout 0 0 vout wattkin

@@ -1,0 +1,198 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wkmeas import benches
+from wkmeas.signals import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 1e-6
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in data:
+            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_schedule(path, values):
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} {value:g}\n")
+
+
+def fine_time(stop, per_period=100):
+    return np.linspace(0.0, stop, int(stop / PERIOD * per_period) + 1)
+
+
+# load bench
+
+def load_case(folder, initial_error=-0.05, vout_loaded=1.195):
+    time = fine_time(200e-6)
+    step = 60e-6
+    after = np.clip(time - step, 0, None)
+    ripple = 0.003 * np.sin(2 * math.pi * time / PERIOD)
+    before = time <= step
+    vout = np.where(before, 1.2, vout_loaded + initial_error * np.exp(-after / 10e-6)) + ripple
+    feedback = np.where(before, vout / 3 * 1.003, 0.3992)
+    columns = {
+        "time": time,
+        "v(vout)": vout,
+        "v(xdut.fb)": feedback,
+        "v(vref_pin)": np.full_like(time, 0.4),
+        "v(vin_pin)": np.full_like(time, 0.5),
+        "i(vin_meter)": np.where(before, 12e-6, 10e-6),
+        "v(clk_pin)": np.full_like(time, 0.5),
+        "i(vclk_meter)": np.full_like(time, 0.2e-6),
+        "i(vload_meter)": np.where(before, 0.0, 1e-6),
+    }
+    write_table(folder / "load.txt", columns)
+    write_schedule(folder / "schedule.txt", {"period": PERIOD, "step": step, "stop": 200e-6, "window": 10e-6, "iload": 1e-6})
+
+
+def test_load_figures_known_answer(tmp_path):
+    load_case(tmp_path)
+    figures = benches.load(tmp_path)
+    assert figures["vout_noload_v"] == pytest.approx(1.2, abs=1e-4)
+    assert figures["vout_load_v"] == pytest.approx(1.195, abs=1e-4)
+    assert figures["load_reg_mv_per_ua"] == pytest.approx(5.0, abs=0.1)
+    assert figures["load_reg_pct"] == pytest.approx(100 * 0.005 / 1.2, abs=0.01)
+    assert figures["ripple_mvpp"] == pytest.approx(6.0, rel=0.02)
+    assert figures["ripple_pct"] == pytest.approx(100 * 0.003 / 1.2, rel=0.02)
+    assert figures["settle_us"] == pytest.approx(10 * math.log(0.05 / (0.02 * 1.195)), abs=1.0)
+    assert figures["overshoots"] == 0
+    assert figures["pin_noload_uw"] == pytest.approx(6.1, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 1.195 / 5.1, rel=2e-3)
+    assert figures["divider_pct"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["offset_pct"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_load_regulation_is_a_magnitude(tmp_path):
+    load_case(tmp_path, initial_error=0.05, vout_loaded=1.205)
+    figures = benches.load(tmp_path)
+    assert figures["load_reg_mv_per_ua"] == pytest.approx(5.0, abs=0.1)
+    assert figures["settle_us"] == pytest.approx(10 * math.log(0.05 / (0.02 * 1.205)), abs=1.0)
+
+
+def test_load_not_settled_before_step_fails(tmp_path):
+    load_case(tmp_path)
+    table = np.loadtxt(tmp_path / "load.txt", skiprows=1)
+    table[:, 1] += np.where(table[:, 0] < 60e-6, 200.0 * table[:, 0], 0.0)
+    write_table(tmp_path / "load.txt", dict(zip(["time", "v(vout)", "v(xdut.fb)", "v(vref_pin)", "v(vin_pin)", "i(vin_meter)", "v(clk_pin)", "i(vclk_meter)", "i(vload_meter)"], table.T)))
+    with pytest.raises(MeasureError, match="still moving"):
+        benches.load(tmp_path)
+
+
+def test_load_missing_schedule_fails(tmp_path):
+    load_case(tmp_path)
+    (tmp_path / "schedule.txt").unlink()
+    with pytest.raises(MeasureError):
+        benches.load(tmp_path)
+
+
+# start-up bench
+
+def startup_case(folder, peak_pct):
+    time = fine_time(200e-6)
+    rise = 1.2 * (1 - np.exp(-time / 2e-6))
+    bump = peak_pct / 100 * 1.2 * np.exp(-((time - 40e-6) / 8e-6) ** 2)
+    vout = rise + bump
+    write_table(folder / "startup.txt", {"time": time, "v(vout)": vout})
+    write_table(folder / "stress.txt", {"time": time, "v(vout)": vout, "v(xdut.x4a)": vout + 0.45, "v(xdut.p1)": np.full_like(time, 0.45)})
+    write_schedule(folder / "schedule.txt", {"period": PERIOD, "step": 0, "stop": 200e-6, "window": 10e-6})
+
+
+@pytest.mark.parametrize("peak_pct", [4.0, 12.0])
+def test_startup_overshoot_and_stress(tmp_path, peak_pct):
+    startup_case(tmp_path, peak_pct)
+    figures = benches.startup(tmp_path)
+    assert figures["overshoot_pct"] == pytest.approx(peak_pct, rel=0.05)
+    assert figures["vmax_device_v"] == pytest.approx(1.2 * (1 + peak_pct / 100) + 0.45, rel=0.01)
+    assert figures["vout_final_v"] == pytest.approx(1.2, abs=1e-4)
+    # the bump leaves the 2% band around 60 us later
+    assert 40 < figures["settle_us"] < 80
+
+
+def test_startup_needs_two_stress_nodes(tmp_path):
+    startup_case(tmp_path, 4.0)
+    time = fine_time(200e-6)
+    write_table(tmp_path / "stress.txt", {"time": time, "v(vout)": np.ones_like(time)})
+    with pytest.raises(MeasureError):
+        benches.startup(tmp_path)
+
+
+# reference step
+
+def second_order(time, step, zeta, frequency):
+    after = np.clip(time - step, 0, None)
+    omega = 2 * math.pi * frequency
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * omega * after) * (np.cos(damped * after) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * after))
+    return np.where(time < step, 0.0, response)
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.7])
+def test_refstep_overshoot_known(tmp_path, zeta):
+    time = fine_time(160e-6)
+    vout = 1.2 + 0.012 * second_order(time, 40e-6, zeta, 20e3)
+    write_table(tmp_path / "refstep.txt", {"time": time, "v(vout)": vout})
+    write_schedule(tmp_path / "schedule.txt", {"period": PERIOD, "step": 40e-6, "stop": 160e-6, "window": 10e-6})
+    figures = benches.refstep(tmp_path)
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert figures["overshoot_pct"] == pytest.approx(expected, abs=0.5)
+    assert figures["step_mv"] == pytest.approx(12.0, abs=0.1)
+
+
+def test_refstep_wrong_sign_fails(tmp_path):
+    time = fine_time(160e-6)
+    vout = 1.2 - 0.012 * second_order(time, 40e-6, 0.7, 20e3)
+    write_table(tmp_path / "refstep.txt", {"time": time, "v(vout)": vout})
+    write_schedule(tmp_path / "schedule.txt", {"period": PERIOD, "step": 40e-6, "stop": 160e-6, "window": 10e-6})
+    with pytest.raises(MeasureError):
+        benches.refstep(tmp_path)
+
+
+# function bench
+
+def test_function_final_value(tmp_path):
+    time = fine_time(300e-6)
+    vout = 1.21 * (1 - np.exp(-time / 20e-6)) + 0.002 * np.sin(2 * math.pi * time / PERIOD)
+    write_table(tmp_path / "function.txt", {"time": time, "v(vout)": vout})
+    write_schedule(tmp_path / "schedule.txt", {"period": PERIOD, "stop": 300e-6, "window": 10e-6})
+    assert benches.function(tmp_path)["vout_v"] == pytest.approx(1.21, abs=1e-4)
+
+
+def test_function_still_rising_fails(tmp_path):
+    time = fine_time(300e-6)
+    write_table(tmp_path / "function.txt", {"time": time, "v(vout)": 4e3 * time})
+    write_schedule(tmp_path / "schedule.txt", {"period": PERIOD, "stop": 300e-6, "window": 10e-6})
+    with pytest.raises(MeasureError):
+        benches.function(tmp_path)
+
+
+# command line
+
+def test_command_line_prints_figures_and_fails_on_missing_data(tmp_path):
+    time = fine_time(300e-6)
+    write_table(tmp_path / "function.txt", {"time": time, "v(vout)": np.full_like(time, 1.2)})
+    write_schedule(tmp_path / "schedule.txt", {"period": PERIOD, "stop": 300e-6, "window": 10e-6})
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    good = subprocess.run([sys.executable, "-m", "wkmeas", "function"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert good.returncode == 0
+    assert good.stdout.strip() == "vout_v = 1.2"
+
+    (tmp_path / "function.txt").unlink()
+    bad = subprocess.run([sys.executable, "-m", "wkmeas", "function"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert bad.returncode == 1
+    assert bad.stdout == ""
+
+    unknown = subprocess.run([sys.executable, "-m", "wkmeas", "nobench"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert unknown.returncode == 2

@@ -1,0 +1,151 @@
+import os
+
+from .signals import (
+    MeasureError,
+    count_overshoots,
+    drift,
+    efficiency_pct,
+    max_pair_voltage,
+    mean_power,
+    overshoot_pct,
+    period_means,
+    period_ripple,
+    read_schedule,
+    read_table,
+    settling_time,
+    window_mean,
+)
+
+NOMINAL_V = 1.2
+SETTLE_BAND = 0.02
+OVERSHOOT_DEADBAND = 0.002
+DRIFT_PERIODS = 10
+DRIFT_LIMIT_V = 1e-3
+
+
+def _check_settled(means, where):
+    moved = drift(means, DRIFT_PERIODS)
+    if moved > DRIFT_LIMIT_V:
+        raise MeasureError(f"{where}: output still moving, {1e3 * moved:.2f} mV between the last two groups of {DRIFT_PERIODS} periods")
+
+
+def _input_power(wave, start, stop):
+    power = mean_power(wave["time"], wave["v(vin_pin)"], wave["i(vin_meter)"], start, stop)
+    return power + mean_power(wave["time"], wave["v(clk_pin)"], wave["i(vclk_meter)"], start, stop)
+
+
+def load(folder):
+    sched = read_schedule(os.path.join(folder, "schedule.txt"), ["period", "step", "stop", "window", "iload"])
+    names = ["v(vout)", "v(xdut.fb)", "v(vref_pin)", "v(vin_pin)", "i(vin_meter)", "v(clk_pin)", "i(vclk_meter)", "i(vload_meter)"]
+    wave = read_table(os.path.join(folder, "load.txt"), names)
+    time, vout = wave["time"], wave["v(vout)"]
+    period, step, stop, window = sched["period"], sched["step"], sched["stop"], sched["window"]
+
+    # no load, just before the step
+    _, before = period_means(time, vout, period, step - 2 * DRIFT_PERIODS * period, step)
+    _check_settled(before, "before the load step")
+    noload_start = step - window
+    vout_noload = window_mean(time, vout, noload_start, step)
+    pin_noload = _input_power(wave, noload_start, step)
+
+    # loaded, at the end of the run
+    starts, after = period_means(time, vout, period, step, stop)
+    _check_settled(after, "at the end of the run")
+    load_start = stop - window
+    vout_load = window_mean(time, vout, load_start, stop)
+    settle = settling_time(starts, after, period, step, vout_load, SETTLE_BAND)
+    overshoots = count_overshoots(after, vout_load, OVERSHOOT_DEADBAND * vout_load)
+    ripple = period_ripple(time, vout, period, load_start, stop)
+
+    power_out = mean_power(time, vout, wave["i(vload_meter)"], load_start, stop)
+    power_in = _input_power(wave, load_start, stop)
+
+    feedback = window_mean(time, wave["v(xdut.fb)"], load_start, stop)
+    reference = window_mean(time, wave["v(vref_pin)"], load_start, stop)
+    divider_noload = window_mean(time, wave["v(xdut.fb)"], noload_start, step) / vout_noload
+
+    change = abs(vout_noload - vout_load)
+    return {
+        "vout_noload_v": vout_noload,
+        "vout_load_v": vout_load,
+        "load_reg_mv_per_ua": 1e3 * change / (1e6 * sched["iload"]),
+        "settle_us": 1e6 * settle,
+        "overshoots": overshoots,
+        "ripple_mvpp": 1e3 * ripple,
+        "pin_noload_uw": 1e6 * pin_noload,
+        "efficiency_pct": efficiency_pct(power_out, power_in),
+        "divider_pct": 100.0 * (3.0 * divider_noload - 1.0),
+        "offset_pct": 100.0 * (reference - feedback) / reference,
+        "load_reg_pct": 100.0 * change / NOMINAL_V,
+        "ripple_pct": 100.0 * ripple / 2 / NOMINAL_V,
+    }
+
+
+def startup(folder):
+    sched = read_schedule(os.path.join(folder, "schedule.txt"), ["period", "step", "stop", "window"])
+    wave = read_table(os.path.join(folder, "startup.txt"), ["v(vout)"])
+    stress = read_table(os.path.join(folder, "stress.txt"), [])
+    nodes = [name for name in stress if name != "time"]
+    if len(nodes) < 2:
+        raise MeasureError("stress.txt holds fewer than two nodes")
+    pairs = [(high, low) for index, high in enumerate(nodes) for low in nodes[index + 1:] + ["0"]]
+
+    time, vout = wave["time"], wave["v(vout)"]
+    period, step, stop, window = sched["period"], sched["step"], sched["stop"], sched["window"]
+    starts, means = period_means(time, vout, period, step, stop)
+    _check_settled(means, "at the end of the run")
+    final = window_mean(time, vout, stop - window, stop)
+    worst, _ = max_pair_voltage(stress, pairs)
+    return {
+        "settle_us": 1e6 * settling_time(starts, means, period, step, final, SETTLE_BAND),
+        "overshoot_pct": overshoot_pct(means, final),
+        "vmax_device_v": worst,
+        "vout_final_v": final,
+    }
+
+
+def refstep(folder):
+    sched = read_schedule(os.path.join(folder, "schedule.txt"), ["period", "step", "stop", "window"])
+    wave = read_table(os.path.join(folder, "refstep.txt"), ["v(vout)"])
+    time, vout = wave["time"], wave["v(vout)"]
+    period, step, stop, window = sched["period"], sched["step"], sched["stop"], sched["window"]
+
+    _, before = period_means(time, vout, period, step - 2 * DRIFT_PERIODS * period, step)
+    _check_settled(before, "before the reference step")
+    initial = window_mean(time, vout, step - window, step)
+    _, after = period_means(time, vout, period, step, stop)
+    _check_settled(after, "at the end of the run")
+    final = window_mean(time, vout, stop - window, stop)
+    rise = final - initial
+    if rise <= 0:
+        raise MeasureError(f"output did not follow the reference step ({1e3 * rise:.2f} mV)")
+    peak = float(after.max()) - final
+    return {
+        "overshoot_pct": max(0.0, 100.0 * peak / rise),
+        "step_mv": 1e3 * rise,
+    }
+
+
+def function(folder):
+    sched = read_schedule(os.path.join(folder, "schedule.txt"), ["period", "stop", "window"])
+    wave = read_table(os.path.join(folder, "function.txt"), ["v(vout)"])
+    time, vout = wave["time"], wave["v(vout)"]
+    period, stop, window = sched["period"], sched["stop"], sched["window"]
+    _, means = period_means(time, vout, period, stop - 2 * DRIFT_PERIODS * period, stop)
+    _check_settled(means, "at the end of the run")
+    return {"vout_v": window_mean(time, vout, stop - window, stop)}
+
+
+def peak(folder):
+    sched = read_schedule(os.path.join(folder, "schedule.txt"), ["period", "stop", "window"])
+    names = ["v(vout)", "v(vin_pin)", "i(vin_meter)", "v(clk_pin)", "i(vclk_meter)", "i(vload_meter)"]
+    wave = read_table(os.path.join(folder, "peak.txt"), names)
+    time, vout = wave["time"], wave["v(vout)"]
+    period, stop, window = sched["period"], sched["stop"], sched["window"]
+    _, means = period_means(time, vout, period, stop - 2 * DRIFT_PERIODS * period, stop)
+    _check_settled(means, "at the end of the run")
+    power_out = mean_power(time, vout, wave["i(vload_meter)"], stop - window, stop)
+    return {"efficiency_pct": efficiency_pct(power_out, _input_power(wave, stop - window, stop))}
+
+
+BENCHES = {"load": load, "startup": startup, "refstep": refstep, "function": function, "peak": peak}
