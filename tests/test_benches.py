@@ -167,7 +167,10 @@ def test_function_final_value(tmp_path):
     vout = 1.21 * (1 - np.exp(-time / 20e-6)) + 0.002 * np.sin(2 * math.pi * time / PERIOD)
     write_table(tmp_path / "function.txt", {"time": time, "v(vout)": vout})
     write_schedule(tmp_path / "schedule.txt", {"period": PERIOD, "stop": 300e-6, "window": 10e-6})
-    assert benches.function(tmp_path)["vout_v"] == pytest.approx(1.21, abs=1e-4)
+    figures = benches.function(tmp_path)
+    assert figures["vout_v"] == pytest.approx(1.21, abs=1e-4)
+    assert figures["settle_us"] == pytest.approx(20 * math.log(1 / 0.02), abs=1.5)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_function_still_rising_fails(tmp_path):
@@ -187,7 +190,10 @@ def test_command_line_prints_figures_and_fails_on_missing_data(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     good = subprocess.run([sys.executable, "-m", "wkmeas", "function"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert good.returncode == 0
-    assert good.stdout.strip() == "vout_v = 1.2"
+    printed = dict(line.split(" = ") for line in good.stdout.splitlines())
+    assert list(printed) == ["vout_v", "settle_us", "overshoot_pct"]
+    assert float(printed["vout_v"]) == pytest.approx(1.2)
+    assert float(printed["overshoot_pct"]) == pytest.approx(0.0, abs=1e-6)
 
     (tmp_path / "function.txt").unlink()
     bad = subprocess.run([sys.executable, "-m", "wkmeas", "function"], cwd=ROOT, env=environment, capture_output=True, text=True)

@@ -131,9 +131,14 @@ def function(folder):
     wave = read_table(os.path.join(folder, "function.txt"), ["v(vout)"])
     time, vout = wave["time"], wave["v(vout)"]
     period, stop, window = sched["period"], sched["stop"], sched["window"]
-    _, means = period_means(time, vout, period, stop - 2 * DRIFT_PERIODS * period, stop)
+    starts, means = period_means(time, vout, period, 0.0, stop)
     _check_settled(means, "at the end of the run")
-    return {"vout_v": window_mean(time, vout, stop - window, stop)}
+    final = window_mean(time, vout, stop - window, stop)
+    return {
+        "vout_v": final,
+        "settle_us": 1e6 * settling_time(starts, means, period, 0.0, final, SETTLE_BAND),
+        "overshoot_pct": overshoot_pct(means, final),
+    }
 
 
 def peak(folder):

@@ -3,6 +3,9 @@ import math
 import numpy as np
 
 
+EDGE_SLACK = 1e-9
+
+
 class MeasureError(Exception):
     pass
 
@@ -69,7 +72,8 @@ def read_schedule(path, required):
 def _check_window(time, start, stop, period):
     if period <= 0:
         raise MeasureError("period must be positive")
-    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+    # a run started with uic has its first point a few picoseconds after zero
+    if start < time[0] - EDGE_SLACK or stop > time[-1] + EDGE_SLACK:
         raise MeasureError(f"window {start:g}..{stop:g} s lies outside the data {time[0]:g}..{time[-1]:g} s")
     count = int(math.floor((stop - start) / period + 1e-9))
     if count < 1:

@@ -1,0 +1,21 @@
+wattkin function from power-up
+.include $ROOT/ip/wattkin.spice
+.include $ROOT/benches/harness.spice
+
+vvin vin_src 0 pwl(0 0 10u {vdd})
+vref_src vref_src 0 0.4
+vload_level load_level 0 {iload}
+cload vout 0 100p
+
+.control
+set num_threads=1
+save v(vout) v(xdut.gate) v(xdut.nw4)
+tran 5n 400u uic
+set wr_singlescale
+set wr_vecnames
+wrdata function.txt v(vout) v(xdut.gate) v(xdut.nw4)
+echo "period 1e-6" > schedule.txt
+echo "stop 400e-6" >> schedule.txt
+echo "window 10e-6" >> schedule.txt
+.endc
+.end

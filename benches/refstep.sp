@@ -1,0 +1,24 @@
+wattkin reference step
+.include $ROOT/ip/wattkin.spice
+.include $ROOT/benches/harness.spice
+
+vvin vin_src 0 {vdd}
+vref_src vref_src 0 pwl(0 0.4 100u 0.4 100.1u 0.404)
+vload_level load_level 0 {iload}
+cload vout 0 {cload}
+
+.include $ROOT/benches/settled.ic
+
+.control
+set num_threads=1
+save v(vout)
+tran 5n 220u
+set wr_singlescale
+set wr_vecnames
+wrdata refstep.txt v(vout)
+echo "period 1e-6" > schedule.txt
+echo "step 100e-6" >> schedule.txt
+echo "stop 220e-6" >> schedule.txt
+echo "window 10e-6" >> schedule.txt
+.endc
+.end
