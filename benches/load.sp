@@ -12,13 +12,13 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(xdut.fb) v(vref_pin) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
-tran 5n 240u
+tran 5n 300u
 set wr_singlescale
 set wr_vecnames
 wrdata load.txt v(vout) v(xdut.fb) v(vref_pin) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
 echo "period 1e-6" > schedule.txt
 echo "step 100e-6" >> schedule.txt
-echo "stop 240e-6" >> schedule.txt
+echo "stop 300e-6" >> schedule.txt
 echo "window 10e-6" >> schedule.txt
 echo "iload 1e-6" >> schedule.txt
 .endc

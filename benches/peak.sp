@@ -12,12 +12,12 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
-tran 5n 100u
+tran 5n 150u
 set wr_singlescale
 set wr_vecnames
 wrdata peak.txt v(vout) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
 echo "period 1e-6" > schedule.txt
-echo "stop 100e-6" >> schedule.txt
+echo "stop 150e-6" >> schedule.txt
 echo "window 10e-6" >> schedule.txt
 .endc
 .end

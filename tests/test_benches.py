@@ -202,3 +202,20 @@ def test_command_line_prints_figures_and_fails_on_missing_data(tmp_path):
 
     unknown = subprocess.run([sys.executable, "-m", "wkmeas", "nobench"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert unknown.returncode == 2
+
+
+def test_load_unsettled_after_step_keeps_noload_figures(tmp_path):
+    load_case(tmp_path)
+    table = np.loadtxt(tmp_path / "load.txt", skiprows=1)
+    table[:, 1] += np.where(table[:, 0] > 60e-6, 100.0 * (table[:, 0] - 60e-6), 0.0)
+    write_table(tmp_path / "load.txt", dict(zip(["time", "v(vout)", "v(xdut.fb)", "v(vref_pin)", "v(vin_pin)", "i(vin_meter)", "v(clk_pin)", "i(vclk_meter)", "i(vload_meter)"], table.T)))
+    with pytest.raises(benches.PartialResult) as partial:
+        benches.load(tmp_path)
+    assert set(partial.value.figures) == {"vout_noload_v", "pin_noload_uw", "divider_pct"}
+    assert partial.value.figures["vout_noload_v"] == pytest.approx(1.2, abs=1e-4)
+
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "wkmeas", "load"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == ["vout_noload_v", "pin_noload_uw", "divider_pct"]
+    assert "still moving" in result.stderr

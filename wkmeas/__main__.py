@@ -1,7 +1,7 @@
 import os
 import sys
 
-from .benches import BENCHES
+from .benches import BENCHES, PartialResult
 from .signals import MeasureError
 
 
@@ -10,8 +10,15 @@ def main(argv):
         print(f"usage: python3 -m wkmeas {{{','.join(sorted(BENCHES))}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    # a partial result prints what was measured and names what was not, so the rows that need
+    # the missing figures fail on their own
     try:
         figures = BENCHES[argv[1]](folder)
+    except PartialResult as partial:
+        for name, value in partial.figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"wkmeas {argv[1]}: {partial}; later figures not printed", file=sys.stderr)
+        return 0
     except MeasureError as error:
         print(f"wkmeas {argv[1]}: {error}", file=sys.stderr)
         return 1

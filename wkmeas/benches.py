@@ -34,6 +34,12 @@ def _input_power(wave, start, stop):
     return power + mean_power(wave["time"], wave["v(clk_pin)"], wave["i(vclk_meter)"], start, stop)
 
 
+class PartialResult(MeasureError):
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
 def load(folder):
     sched = read_schedule(os.path.join(folder, "schedule.txt"), ["period", "step", "stop", "window", "iload"])
     names = ["v(vout)", "v(xdut.fb)", "v(vref_pin)", "v(vin_pin)", "i(vin_meter)", "v(clk_pin)", "i(vclk_meter)", "i(vload_meter)"]
@@ -46,39 +52,38 @@ def load(folder):
     _check_settled(before, "before the load step")
     noload_start = step - window
     vout_noload = window_mean(time, vout, noload_start, step)
-    pin_noload = _input_power(wave, noload_start, step)
+    divider_noload = window_mean(time, wave["v(xdut.fb)"], noload_start, step) / vout_noload
+    figures = {
+        "vout_noload_v": vout_noload,
+        "pin_noload_uw": 1e6 * _input_power(wave, noload_start, step),
+        "divider_pct": 100.0 * (3.0 * divider_noload - 1.0),
+    }
 
-    # loaded, at the end of the run
+    # loaded, at the end of the run; the no-load figures stand even when this part has not settled
     starts, after = period_means(time, vout, period, step, stop)
-    _check_settled(after, "at the end of the run")
+    try:
+        _check_settled(after, "at the end of the run")
+    except MeasureError as error:
+        raise PartialResult(str(error), figures) from None
     load_start = stop - window
     vout_load = window_mean(time, vout, load_start, stop)
-    settle = settling_time(starts, after, period, step, vout_load, SETTLE_BAND)
-    overshoots = count_overshoots(after, vout_load, OVERSHOOT_DEADBAND * vout_load)
     ripple = period_ripple(time, vout, period, load_start, stop)
-
     power_out = mean_power(time, vout, wave["i(vload_meter)"], load_start, stop)
-    power_in = _input_power(wave, load_start, stop)
-
     feedback = window_mean(time, wave["v(xdut.fb)"], load_start, stop)
     reference = window_mean(time, wave["v(vref_pin)"], load_start, stop)
-    divider_noload = window_mean(time, wave["v(xdut.fb)"], noload_start, step) / vout_noload
-
     change = abs(vout_noload - vout_load)
-    return {
-        "vout_noload_v": vout_noload,
+    figures.update({
         "vout_load_v": vout_load,
         "load_reg_mv_per_ua": 1e3 * change / (1e6 * sched["iload"]),
-        "settle_us": 1e6 * settle,
-        "overshoots": overshoots,
+        "settle_us": 1e6 * settling_time(starts, after, period, step, vout_load, SETTLE_BAND),
+        "overshoots": count_overshoots(after, vout_load, OVERSHOOT_DEADBAND * vout_load),
         "ripple_mvpp": 1e3 * ripple,
-        "pin_noload_uw": 1e6 * pin_noload,
-        "efficiency_pct": efficiency_pct(power_out, power_in),
-        "divider_pct": 100.0 * (3.0 * divider_noload - 1.0),
+        "efficiency_pct": efficiency_pct(power_out, _input_power(wave, load_start, stop)),
         "offset_pct": 100.0 * (reference - feedback) / reference,
         "load_reg_pct": 100.0 * change / NOMINAL_V,
         "ripple_pct": 100.0 * ripple / 2 / NOMINAL_V,
-    }
+    })
+    return figures
 
 
 def startup(folder):

@@ -7,4 +7,8 @@ Two release schemes failed in the start-up transient of benches/ota.sp (schemati
 The mirror current follows the input difference, not the tail. The bias copy conducts as soon as VOUT exceeds one VSG, but the tail needs VOUT above 0.4 V plus the pair's VSG plus about 0.1 V. The NaN comes from the kit's model at a node with every terminal at exactly 0 V and 0 C, and it goes away with a slightly different geometry.
 
 ## Fix
-The release node is pulled up by a copy of the tail in series with a weak LVT device whose gate is at INN, so it conducts only once the pair would have headroom. The pull-down is gated by HOLD, so the release latches and draws nothing afterwards. The pull-down is 0.5/20. Release now happens at VOUT 0.91 V (tt), 1.02 V (slow_cold) and 0.97 V (fast_hot), from benches/ota.sp on the schematic.
+The release node is pulled up by a copy of the tail in series with a weak LVT device whose gate is at INN, so it conducts only once the pair would have headroom. The pull-down is 0.5/20. Release happened at VOUT 0.91 V (tt), 1.02 V (slow_cold) and 0.97 V (fast_hot), from benches/ota.sp on the schematic, with the pull-down gated by HOLD.
+
+## Latch came up released
+
+In the whole circuit (function bench, tt) the HOLD-gated pull-down made a latch whose power-up state followed the parasitics: RELEASE floated to 0.29 V while VIN ramped, HOLD never rose, GATE followed VOUT through the Miller capacitor and the output stalled at 0.67 V. The pull-down gate now sits on VIN, so it is weakly on from power-up and the hold always comes up engaged. The release no longer latches, and costs the pull-down's few nA from VOUT while released.

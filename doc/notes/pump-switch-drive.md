@@ -18,4 +18,4 @@ In a cross-coupled stage the nfet that recharges a flying node has its gate on t
 
 ## Fix
 
-None within sizing. The stage needs more nfet gate drive at the end of the recharge: a gate taken from the next stage's flying node, a p-well biased above the stage input, a lower-threshold device, or fewer stages with a larger gain each. Each of these changes the architecture and needs its own review. Until then the pump cannot regulate at 1 uA at slow_cold, and only marginally at tt.
+None within sizing. The gates were moved instead, as described in the note "Pump recharge gates taken from the next stage".
