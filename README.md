@@ -43,7 +43,7 @@ The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives 
 
 Figures come from the schematic, in the run of `signoff run signoff/wattkin.toml` named below. No layout exists yet, so no figure comes from an extracted netlist, and the behavioural model is not built.
 
-All figures below are from one `signoff run signoff/wattkin.toml` of this first cut, on the schematic, at the typical corner (tt, 27 C) unless the row says otherwise. The load bench starts from a written operating point and checks that it has settled; the function and startup benches start from zero.
+All figures below are from the `signoff run signoff/wattkin.toml` that `.ci/run` made of this first cut, on the schematic, at the typical corner (tt, 27 C) unless the row says otherwise. The load bench starts from a written operating point and checks that it has settled; the function and startup benches start from zero.
 
 | Row | Condition | Limit | Figure | Met |
 |---|---|---|---|---|
@@ -63,7 +63,9 @@ All figures below are from one `signoff run signoff/wattkin.toml` of this first 
 | device_voltage | same | at most 1.98 V | 1.25 V | yes |
 | stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 0.28% at most | yes |
 | output_load_mismatch | ten samples, VIN 0.6 V | 1.14 to 1.26 V | 1.195 to 1.205 V | yes |
-| budget_divider, budget_offset | ten samples, VIN 0.6 V | plus or minus 0.75% and 2.0% | -0.27 to +0.23%, -0.16 to +0.11% (samples) | see Status |
+| output_noload_mismatch | ten samples each at VIN 0.45 and 0.6 V | 1.14 to 1.26 V | 1.196 to 1.206 V | yes |
+| budget_divider | same samples | plus or minus 0.75%, 3 sigma | 0.59% | yes |
+| budget_offset | ten samples, VIN 0.6 V | plus or minus 2.0%, 3 sigma | samples from -0.16 to +0.11%; the VIN 0.45 V samples are not settled under load | no |
 | model_agreement, budget_loop_gain | | 15 mV, 1.0% | no model yet | no |
 | stretch_peak_efficiency | VIN 0.5 V, 1.5 uA | 40% (stretch) | 34.2% | no |
 
