@@ -10,10 +10,8 @@ vsupply vout voutota 0
 vref refsource 0 0.4
 rref refsource inn 10k
 
-* feedback divider at code 4 as its thevenin equivalent
-* the xhigh_po string itself makes the start-up transient several times slower than the time limit allows
-efb fbsource 0 vout 0 0.333333
-rfb fbsource fb 2.667meg
+* feedback divider at code 4
+xdivider vout fb 0 vout 0 0 wk_divider
 
 * bias sink, nfet mirror from an ideal reference
 iref 0 reference 50n
