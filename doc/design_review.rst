@@ -21,12 +21,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With a 40 dB OTA the finite-loop-gain error at slow_cold, VIN 0.45 V, 1 uA is 1.1 to 1.4%, above its share.
      - high
      - OTA gain of at least 50 dB at every corner; the loop-gain share is 1.0% and is computed from the measured OTA gain and sink transconductance.
-     - ``ota`` bench row ota_gain (DC gain with OUT at the sink's gate voltage); budget_loop_gain (pending until the model exists).
+     - ``ota`` bench row ota_gain (DC gain with OUT at the sink's gate voltage, 43 dB at fast_hot, pending); budget_loop_gain (pending until the model exists).
    * - R3
      - A pfet_01v8 input pair cannot carry its tail current with its gates at 0.4 V from a 1.14 V rail, so the tail falls into triode.
      - high
      - Input pair on pfet_01v8_lvt of at least 120 um2 a device.
-     - ``ota`` bench rows tail_vds and tail_current at VOUT 1.14 V; budget_offset.
+     - ``ota`` bench row ota_tail_headroom at VOUT 1.14 V, with the tail current printed beside it; budget_offset.
    * - R4
      - Small input devices give 9 mV of 3-sigma offset, 2.25% at the output.
      - medium
@@ -46,12 +46,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - nfet_01v8_lvt is the weak device at VIN 0.45 V, slow_cold, so drivers sized at typical fail there and a gate-delay dead time spreads by two decades.
      - high
      - Switches and drivers are sized at slow_cold with the NMOS near L 0.5 um; the dead time comes from feedback between the phases.
-     - ``devices`` bench; ``clkgen`` bench rows dead time and edges at every corner.
+     - ``devices`` bench (sink_strength row, device currents printed); ``clkgen`` bench row clkgen_dead_time at every corner, with the edges printed.
    * - R8
      - The stage-4 PMOS junction diodes carry part of the well current, so the in-circuit multiplication is 1.5 to 4, not beta+1.
      - medium
      - The sink is sized for I_D/1.5; the multiplication is measured in circuit and used as the model's beta.
-     - ``pump`` bench row well_mult; a run with the stage-4 source junction carried by the PNP alone is pending.
+     - ``pump`` bench rows well_multiplication (0.5 uA) and well_multiplication_high (1.5 uA); a run with the stage-4 source junction carried by the PNP alone is pending.
    * - R9
      - A divider at 0.35 um width mismatches by 0.82% at 3 sigma, above the 0.75% share.
      - medium
