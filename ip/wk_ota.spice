@@ -32,8 +32,8 @@ xload5 load4 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725
 * 38.7 x 38.7 um, 3 pf: the closed loop settles with 3 c / gm, and 12 pf let the power-up
 * crawl for over 150 us after the release; a 1% reference step still shows under 1% overshoot
 xmiller OUT VOUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-* wire-load estimate: bottom plate of the miller capacitor to substrate
-cbottom VOUT VSS 0.2p
+* wire-load estimate: 1500 um2 bottom plate of the miller capacitor to substrate
+cbottom VOUT VSS 50f
 
 * release sense
 * copy of the tail through a weak replica of one input device, so the release waits for the pair's headroom
