@@ -35,13 +35,15 @@ def fine_time(stop, per_period=100):
 
 # load bench
 
-def load_case(folder, initial_error=-0.05, vout_loaded=1.195):
+def load_case(folder, initial_error=-0.05, vout_loaded=1.195, drift=None):
     time = fine_time(200e-6)
     step = 60e-6
     after = np.clip(time - step, 0, None)
     ripple = 0.003 * np.sin(2 * math.pi * time / PERIOD)
     before = time <= step
     vout = np.where(before, 1.2, vout_loaded + initial_error * np.exp(-after / 10e-6)) + ripple
+    if drift is not None:
+        vout = vout + drift(time)
     feedback = np.where(before, vout / 3 * 1.003, 0.3992)
     columns = {
         "time": time,
@@ -83,10 +85,7 @@ def test_load_regulation_is_a_magnitude(tmp_path):
 
 
 def test_load_not_settled_before_step_fails(tmp_path):
-    load_case(tmp_path)
-    table = np.loadtxt(tmp_path / "load.txt", skiprows=1)
-    table[:, 1] += np.where(table[:, 0] < 60e-6, 200.0 * table[:, 0], 0.0)
-    write_table(tmp_path / "load.txt", dict(zip(["time", "v(vout)", "v(xdut.fb)", "v(vref_pin)", "v(vin_pin)", "i(vin_meter)", "v(clk_pin)", "i(vclk_meter)", "i(vload_meter)"], table.T)))
+    load_case(tmp_path, drift=lambda time: np.where(time < 60e-6, 200.0 * time, 0.0))
     with pytest.raises(MeasureError, match="still moving"):
         benches.load(tmp_path)
 
@@ -205,10 +204,7 @@ def test_command_line_prints_figures_and_fails_on_missing_data(tmp_path):
 
 
 def test_load_unsettled_after_step_keeps_noload_figures(tmp_path):
-    load_case(tmp_path)
-    table = np.loadtxt(tmp_path / "load.txt", skiprows=1)
-    table[:, 1] += np.where(table[:, 0] > 60e-6, 100.0 * (table[:, 0] - 60e-6), 0.0)
-    write_table(tmp_path / "load.txt", dict(zip(["time", "v(vout)", "v(xdut.fb)", "v(vref_pin)", "v(vin_pin)", "i(vin_meter)", "v(clk_pin)", "i(vclk_meter)", "i(vload_meter)"], table.T)))
+    load_case(tmp_path, drift=lambda time: np.where(time > 60e-6, 100.0 * (time - 60e-6), 0.0))
     with pytest.raises(benches.PartialResult) as partial:
         benches.load(tmp_path)
     assert set(partial.value.figures) == {"vout_noload_v", "pin_noload_uw", "divider_pct"}

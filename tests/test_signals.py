@@ -55,6 +55,14 @@ def test_period_mean_window_outside_data_fails():
         period_means(time, np.ones_like(time), PERIOD, 1e-6, 7e-6)
 
 
+def test_window_may_start_at_zero_before_a_uic_first_point():
+    time = np.concatenate(([6.25e-12], uneven_time(5e-6)[1:]))
+    _, means = period_means(time, np.full_like(time, 1.2), PERIOD, 0.0, 5e-6)
+    assert np.allclose(means, 1.2)
+    with pytest.raises(MeasureError):
+        period_means(time + 2e-9, np.full_like(time, 1.2), PERIOD, 0.0, 4e-6)
+
+
 def test_period_mean_window_shorter_than_period_fails():
     time = uneven_time(5e-6)
     with pytest.raises(MeasureError):
