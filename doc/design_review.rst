@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Their findings, and the cases of a second reading of the plan, are kept here with the test or run that covers each. A row marked pending is on ``signoff/pending`` with its figure.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Their findings, and the cases of a second reading of the plan, are kept here with the test or run that covers each. A row marked pending is on ``signoff/pending`` with its figure. Figures in the R rows come from the reviewers' hand analysis of the plan; figures in the S rows come from simulation of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The trim law is +1.0% of VOUT per code, rising with the code (code 0 about -4%, code 7 about +3%). The ``trim`` bench runs all eight codes.
      - ``trim`` bench rows trim_step_min and trim_step_max (0.8 to 1.2% a step); planted fault ``swapped_trim_segments``.
    * - S1
-     - Found in simulation of the first cut: the pfet clamps the opposite flying node near the stage output, so a cross-coupled recharge nfet has one stage gain (about 0.2 V) on its gate for most of the half period, and the pump gave 1.34 uA at 1.2 V, VIN 0.5 V, tt.
+     - Found in simulation of the first cut: the pfet clamps the opposite flying node near the stage output, so a cross-coupled recharge nfet has one stage gain (about 0.2 V) on its gate for most of the half period, and the pump gave 1.34 uA at 1.2 V, VIN 0.5 V, tt (pump bench, schematic).
      - high
      - Recharge gates of stages 1 to 3 come from the next stage's node on the same phase, and stage 4 has a small booster pair on VOUT. This changes the pump's topology and has not yet had the independent review the plan had.
      - ``pump`` bench rows pump_open and pump_capacity; function and load rows.

@@ -2,7 +2,7 @@
 
 ## Seen
 
-With 12 pF from GATE to VOUT, the function bench at tt (100 pF, 1 uA) released the hold at 0.82 V and then reached only 1.14 V after 300 us. With 6 pF it reached 1.19 V at 290 us.
+With 12 pF from GATE to VOUT, a copy of the function bench at tt (100 pF, 1 uA, schematic) released the hold at 0.82 V and then reached only 1.14 V after 300 us. With 6 pF it reached 1.19 V at 290 us.
 
 ## Cause
 

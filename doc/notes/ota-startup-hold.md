@@ -11,4 +11,4 @@ The release node is pulled up by a copy of the tail in series with a weak LVT de
 
 ## Latch came up released
 
-In the whole circuit (function bench, tt) the HOLD-gated pull-down made a latch whose power-up state followed the parasitics: RELEASE floated to 0.29 V while VIN ramped, HOLD never rose, GATE followed VOUT through the Miller capacitor and the output stalled at 0.67 V. The pull-down gate now sits on VIN, so it is weakly on from power-up and the hold always comes up engaged. The release no longer latches. While released, the copy of the tail runs into that pull-down, so the OTA draws 104 nA from VOUT at tt and 143 nA at fast_hot, where the 0.5/20 pull-down is strongest (ota bench, schematic), against 100 nA budgeted. A pull-down that follows the bias current would remove the excess.
+In the whole circuit (function bench, tt, schematic) the HOLD-gated pull-down made a latch whose power-up state followed the parasitics: RELEASE floated to 0.29 V while VIN ramped, HOLD never rose, GATE followed VOUT through the Miller capacitor and the output stalled at 0.67 V. The pull-down gate now sits on VIN, so it is weakly on from power-up and the hold always comes up engaged. The release no longer latches. While released, the copy of the tail runs into that pull-down, so the OTA draws 104 nA from VOUT at tt and 143 nA at fast_hot, where the 0.5/20 pull-down is strongest (ota bench, schematic), against 100 nA budgeted. A pull-down that follows the bias current would remove the excess.
