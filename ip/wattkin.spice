@@ -1,6 +1,6 @@
 .subckt wattkin VIN VSS CLK VREF IBIAS T2 T1 T0 VOUT
-xclkgen CLK P1 P2 VIN VSS wk_clkgen
-xpump VIN P1 P2 GATE VOUT X4A X4B NW4 VSS wk_pump
+xclkgen CLK P1 P2 B1 B2 B1N B2N VIN VSS wk_clkgen
+xpump VIN P1 P2 B1 B2 B1N B2N GATE VOUT X4A X4B NW4 VSS wk_pump
 xpnp X4A X4B NW4 VSS wk_pnp
 xota VOUT VSS FB VREF GATE IBIAS VIN wk_ota
 xdivider VOUT FB VSS T2 T1 T0 wk_divider
@@ -9,6 +9,11 @@ xdivider VOUT FB VSS T2 T1 T0 wk_divider
 * four mim bottom plates of about 1750 um2 of met3 over field, and the phase bus
 cwire_p1 P1 VSS 120f
 cwire_p2 P2 VSS 120f
+* boosted phases, about 200 um of met2 each
+cwire_b1 B1 VSS 30f
+cwire_b2 B2 VSS 30f
+cwire_b1n B1N VSS 30f
+cwire_b2n B2N VSS 30f
 cwire_vout VOUT VSS 60f
 cwire_gate GATE VSS 15f
 cwire_nw4 NW4 VSS 20f

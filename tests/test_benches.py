@@ -105,7 +105,10 @@ def startup_case(folder, peak_pct):
     bump = peak_pct / 100 * 1.2 * np.exp(-((time - 40e-6) / 8e-6) ** 2)
     vout = rise + bump
     write_table(folder / "startup.txt", {"time": time, "v(vout)": vout})
-    write_table(folder / "stress.txt", {"time": time, "v(vout)": vout, "v(xdut.x4a)": vout + 0.45, "v(xdut.p1)": np.full_like(time, 0.45)})
+    boost = np.where(np.sin(2 * math.pi * time / PERIOD) > 0, vout + 0.9, vout)
+    write_table(folder / "stress.txt", {"time": time, "v(vout)": vout, "v(xdut.x4a)": vout + 0.45, "v(xdut.p1)": np.full_like(time, 0.45), "v(xdut.boost)": boost})
+    # the boost node sits 0.9 V above vout, but no device joins it to ground
+    (folder / "pairs.txt").write_text("v(xdut.x4a) 0\nv(xdut.p1) v(vout)\nv(xdut.boost) v(vout)\n")
     write_schedule(folder / "schedule.txt", {"period": PERIOD, "step": 0, "stop": 200e-6, "window": 10e-6})
 
 
@@ -120,10 +123,20 @@ def test_startup_overshoot_and_stress(tmp_path, peak_pct):
     assert 40 < figures["settle_us"] < 80
 
 
-def test_startup_needs_two_stress_nodes(tmp_path):
+def test_startup_stress_takes_only_listed_pairs(tmp_path):
     startup_case(tmp_path, 4.0)
-    time = fine_time(200e-6)
-    write_table(tmp_path / "stress.txt", {"time": time, "v(vout)": np.ones_like(time)})
+    (tmp_path / "pairs.txt").write_text("v(xdut.boost) 0\n")
+    figures = benches.startup(tmp_path)
+    assert figures["vmax_device_v"] == pytest.approx(1.2 * 1.04 + 0.9, rel=0.01)
+
+
+@pytest.mark.parametrize("pairs", [None, "", "v(vout)\n", "v(vout) v(xdut.missing)\n"])
+def test_startup_pairs_missing_or_garbled_fail(tmp_path, pairs):
+    startup_case(tmp_path, 4.0)
+    if pairs is None:
+        (tmp_path / "pairs.txt").unlink()
+    else:
+        (tmp_path / "pairs.txt").write_text(pairs)
     with pytest.raises(MeasureError):
         benches.startup(tmp_path)
 

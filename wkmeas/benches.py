@@ -10,6 +10,7 @@ from .signals import (
     overshoot_pct,
     period_means,
     period_ripple,
+    read_pairs,
     read_schedule,
     read_table,
     settling_time,
@@ -89,11 +90,9 @@ def load(folder):
 def startup(folder):
     sched = read_schedule(os.path.join(folder, "schedule.txt"), ["period", "step", "stop", "window"])
     wave = read_table(os.path.join(folder, "startup.txt"), ["v(vout)"])
-    stress = read_table(os.path.join(folder, "stress.txt"), [])
-    nodes = [name for name in stress if name != "time"]
-    if len(nodes) < 2:
-        raise MeasureError("stress.txt holds fewer than two nodes")
-    pairs = [(high, low) for index, high in enumerate(nodes) for low in nodes[index + 1:] + ["0"]]
+    # terminal pairs of the devices, as the deck lists them; a node missing from stress.txt fails
+    pairs = read_pairs(os.path.join(folder, "pairs.txt"))
+    stress = read_table(os.path.join(folder, "stress.txt"), sorted({node for pair in pairs for node in pair if node != "0"}))
 
     time, vout = wave["time"], wave["v(vout)"]
     period, step, stop, window = sched["period"], sched["step"], sched["stop"], sched["window"]

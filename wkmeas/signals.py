@@ -69,6 +69,24 @@ def read_schedule(path, required):
     return values
 
 
+def read_pairs(path):
+    pairs = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, start=1):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != 2:
+                    raise MeasureError(f"{path}:{number}: expected two node names")
+                pairs.append((fields[0].lower(), fields[1].lower()))
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not pairs:
+        raise MeasureError(f"{path}: no terminal pairs")
+    return pairs
+
+
 def _check_window(time, start, stop, period):
     if period <= 0:
         raise MeasureError("period must be positive")

@@ -14,4 +14,4 @@ Stages 1 to 3 take each recharge gate from the next stage's node on the same pha
 
 ## Open
 
-An nfet whose gate comes from the next stage sees about one stage gain on its gate while it should be off, so it leaks back at fast_hot; the capacity at fast_hot, VIN 0.5 V was below tt in exploration (1.60 against 1.75 uA). The slow corner stays short of the budget (about 1.1 uA at VIN 0.5 V, ss, 0 C). A booster for every stage, so that each recharge gate swings a full VIN above its source and returns to it, is the next step.
+An nfet whose gate comes from the next stage sees about one stage gain on its gate while it should be off, so it leaks back at fast_hot; the capacity at fast_hot, VIN 0.5 V was below tt in exploration (1.60 against 1.75 uA). The slow corner stays short of the budget (about 1.1 uA at VIN 0.5 V, ss, 0 C). A booster for every stage, so that each recharge gate swings a full VIN above its source and returns to it, is the next step. Every switch now takes its gate from a boost pair instead (note "Pump capacity window with boosted switches"), and the stage-4 booster is gone.

@@ -18,4 +18,4 @@ In a cross-coupled stage the nfet that recharges a flying node has its gate on t
 
 ## Fix
 
-None within sizing. The gates were moved instead, as described in the note "Pump recharge gates taken from the next stage".
+None within sizing. The gates were moved instead, as described in the note "Pump recharge gates taken from the next stage". That scheme was later replaced by boost pairs on every gate (note "Pump capacity window with boosted switches").
