@@ -29,10 +29,10 @@ xp035_045 0 0 sp035_045 sp035_045 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58
 xp035_050 0 0 sp035_050 sp035_050 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xp035_vdd 0 0 sp035_vdd sp035_vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* sink nmos w 2 l 2
+* sink nmos, lvt w 4 l 2
 vsink_ds dsink 0 0.7
 vsink_gs gsink 0 0.8
-xsink dsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsink dsink gsink 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ rboost2n boost2n_src b2n 5k
 
 * sink gate, a diode-connected copy of the sink fed by the bench
 ireplica 0 replica_gate dc {replica_level}
-xreplica replica_gate replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xreplica replica_gate replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 bgate gate_src 0 v = v(replica_gate) * {sink_level}
 rgate gate_src gate 10k
 

@@ -1,32 +1,39 @@
 .subckt wk_ota VOUT VSS INP INN OUT IBIAS VIN
 
 * bias and tail
-* 4/4 lvt: a pfet_01v8 diode left the bias sink at 0.18 v, tt
-xbias IBIAS IBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xtail TAIL IBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 8/8 lvt: a pfet_01v8 diode left the bias sink at 0.18 v, tt
+xbias IBIAS IBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* 6.4/8: 0.8 of the bias, so bias and tail stay under 100 na with the bias sink a few percent
+* high; the long channel keeps the ratio from following the tail's vds
+xtail TAIL IBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=6.4 l=8 as=1.856 ad=1.856 ps=13.38 pd=13.38
 
 * input pair
-* three 16/20 lvt in series a side: a single 20 um device gave about 42 db
-* n-well at vout: the body effect lifts the tail at fast_hot, where the pair's drain headroom is smallest
-xinp1 MIRROR INP inp1 VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xinp2 inp1 INP inp2 VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xinp3 inp2 INP TAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xinn1 OUT INN inn1 VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xinn2 inn1 INN inn2 VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xinn3 inn2 INN TAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* three 18/20 lvt in series a side, w/l 0.3: the high vsg leaves 0.36 v across the pair at
+* fast_hot with the lvt sink; a single 6/20 gave 47 db there
+* n-well at vout: the body effect lifts the tail where the pair's drain headroom is smallest
+xinp1 MIRROR INP inp1 VOUT sky130_fd_pr__pfet_01v8_lvt w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
+xinp2 inp1 INP inp2 VOUT sky130_fd_pr__pfet_01v8_lvt w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
+xinp3 inp2 INP TAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
+xinn1 OUT INN inn1 VOUT sky130_fd_pr__pfet_01v8_lvt w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
+xinn2 inn1 INN inn2 VOUT sky130_fd_pr__pfet_01v8_lvt w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
+xinn3 inn2 INN TAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
 
 * mirror load
-* five 2.5/20 in series a side: narrow long nfet has the highest early voltage, and four gave 49.97 db at tt
-xdiode1 MIRROR MIRROR diode1 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xdiode2 diode1 MIRROR diode2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xdiode3 diode2 MIRROR diode3 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xdiode4 diode3 MIRROR diode4 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xdiode5 diode4 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xload1 OUT MIRROR load1 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xload2 load1 MIRROR load2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xload3 load2 MIRROR load3 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xload4 load3 MIRROR load4 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xload5 load4 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
+* six 1.5/20 in series a side: the long stack sets most of the output resistance. 2.5 um
+* devices were slow to follow the inp side after the release, and 1 um devices sit so high
+* that the inp side starves near the release point
+xdiode1 MIRROR MIRROR diode1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xdiode2 diode1 MIRROR diode2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xdiode3 diode2 MIRROR diode3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xdiode4 diode3 MIRROR diode4 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xdiode5 diode4 MIRROR diode5 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xdiode6 diode5 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xload1 OUT MIRROR load1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xload2 load1 MIRROR load2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xload3 load2 MIRROR load3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xload4 load3 MIRROR load4 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xload5 load4 MIRROR load5 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xload6 load5 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * miller capacitor
 * 38.7 x 38.7 um, 3 pf: the closed loop settles with 3 c / gm, and 12 pf let the power-up
@@ -36,26 +43,59 @@ xmiller OUT VOUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 cbottom VOUT VSS 50f
 
 * release sense
-* copy of the tail through a weak replica of one input device, so the release waits for the pair's headroom
-xcopy COPY IBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* 0.42/8: weaker than the pair, releases after the tail is established
-xsense RELEASE INN COPY VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* 0.5/20: weak pull-down held on from vin, so the hold always comes up engaged at power-up.
-* a pull-down gated by hold made a latch whose power-up state followed the parasitics.
-xpulldown RELEASE VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* a third branch of the tail with its gate on vref. it outruns the keeper only once the tail
+* is established and fb is within about 30 mv of vref, so on a slow ramp the hold lets go just
+* below the target. on a fast ramp the pair's gate capacitance lifts fb and the tail alone decides.
+* 3/20, half a pair device: a small share follows fb more steeply
+xsense RELEASE INN TAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* hold control, supplied from vin
-* minimum size: only drives the switch gate
-xinvp HOLD RELEASE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xinvn HOLD RELEASE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* keeper bias, off once released
+* 1.8/20: about 6 na, the sense current with fb 30 mv below vref
+xkeepcopy KEEP IBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1.8 l=20 as=0.522 ad=0.522 ps=4.18 pd=4.18
+* 1/4: small, so keep follows a fast ramp; larger pairs let the sense win before keep was up
+xkeepdiode KEEP KEEP keepsource VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkeepswitch keepsource HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* replica bias from vin
-* 1/1 lvt: feeds the replica only while vin sits above the held level; off once release is at vout
-xfeed OUT RELEASE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* release pull-down, off once released
+xlatch RELEASE HOLD LATCH VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkeep LATCH KEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* power-on reset, supplied from vin
+* a wide lvt pmos against a long nfet_01v8 keeps por high until vout is about 0.1 v above vin,
+* by which time the keeper conducts, so the latch comes up held even when vout rises with vin
+xporp POR VOUT VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xporn POR VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xreset RELEASE POR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* hold, supplied from vin
+* strong pmos and weak nmos: release must rise well above vin/2 before hold falls. hold drives
+* small gates only, so it follows vin at power-up
+xinvp HOLD RELEASE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinvn HOLD RELEASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* hold level shift to vout
+* holdout sits at vout once released, which turns the vin-fed lvt pmos devices below fully off
+xshiftp HOLDOUT HOLD VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xshiftn HOLDOUT HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* switch driver, supplied from vin
+* 4/0.5 lvt: charges the 0.7 pf of switch gate within 1 us at vin = 0.45 v, slow_cold
+xdrivep DRIVE HOLDOUT VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdriven DRIVE HOLDOUT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* replica feed from vin
+* 1.2 mohm: the feed follows vin less than an lvt device would. res_high_po, because the
+* res_xhigh_po model gave false operating points once the switch below had opened
+xfeedres VIN FEED VSS sky130_fd_pr__res_high_po_0p35 l=1200
+* 4/0.5 lvt: leaves the resistor to set the current at vin = 0.45 v
+xfeed OUT HOLDOUT FEED VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * sink replica and hold switch
-* 20/2: ten sinks wide, so 0.7 uA of miller current looks like 70 na in the sink
-xreplica OUT OUT SOURCE VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* 40/0.5 lvt: carries 0.8 uA with vgs = vin = 0.45 v at slow_cold
-xswitch SOURCE HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* 80/2 lvt, twenty sinks wide: the feed and the miller current of a fast ramp look like a few
+* na in the sink
+xreplica OUT OUT SOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 as=23.2 ad=23.2 ps=160.58 pd=160.58
+* two 40/1 lvt in series: on from vin = 0.45 v at slow_cold, and the stack keeps the off leakage,
+* which loads out, from costing gain at fast_hot
+xswitch1 SOURCE DRIVE switch VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xswitch2 switch DRIVE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 .ends wk_ota

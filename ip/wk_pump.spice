@@ -120,7 +120,7 @@ CWAUXB XAUXB VSS 5f
 CWAUX VAUX VSS 5f
 
 * sink
-* 2/2 um lvt, matched by the replica in the ota's start-up hold
-XSINK NW4 GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 4/2 um lvt: gate about 0.04 v lower than 2/2, which the ota gain needs at fast_hot
+XSINK NW4 GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 .ends wk_pump

@@ -1,13 +1,32 @@
 # wk_ota DC gain and the pair's drain headroom
 
-## Seen
-The first sizing (input pair pfet_01v8_lvt 8/16, mirror nfet_01v8 5/12, one device each) gave a DC gain of 38.1 dB at tt, 40.7 dB at slow_cold and 18.7 dB at fast_hot, with OUT at the sink's gate voltage for 1 uA. These figures come from the schematic, in an exploration deck with the loads of benches/ota.sp.
+The gain is taken with OUT at the sink's gate voltage for 1 uA. The sink is nfet_01v8_lvt of W/L 4/2 in the pump, and the ota bench carries a copy of it with its drain at 0.7 V. The input pair is three pfet_01v8_lvt of 18/20 in series a side (W/L 0.3, 1080 um2), with its n-well on VOUT, and the mirror is six nfet_01v8 of 1.5/20 in series a side (180 um2).
 
-## Cause
-In weak inversion the kit's long devices have a low Early voltage. At 25 nA, nfet_01v8 of L 20 um reaches 10 to 16 V, and pfet_01v8_lvt of L 20 um reaches only 6 V at 0.2 V of VSD, 11 V at 0.25 V and 20 V at 0.35 V. The pair's drain sits at OUT, which the sink sets (0.595 V at fast_hot, 0.674 V at slow_cold), while its source sits one VSG above 0.4 V. The LVT VSG spreads by about 0.29 V from slow_cold to fast_hot, so at fast_hot the pair had 0.09 V of VSD and sat near triode. A higher VSG would help fast_hot but costs the tail's headroom at 1.14 V, slow_cold.
+| Figure (ota bench, schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ota_gain_db | 53.1 | 53.3 | 51.9 |
+| ota_gate_v | 0.487 | 0.524 | 0.440 |
+| pair_vsd_v | 0.44 | 0.51 | 0.36 |
+| tail_vds_v (VOUT 1.14 V) | 0.24 | 0.131 | 0.36 |
 
-## Fix
-Each device is now a series stack of L 20 um devices (three 16/20 for the pair, five 2.5/20 for the mirror), which raises the Early voltage of both. The pair's n-well goes to VOUT, and the body effect lifts the tail by 75 mV at fast_hot but only 25 mV at slow_cold. benches/ota.sp now gives 50.6 dB at tt, 52.0 dB at slow_cold and 43.3 dB at fast_hot, with 0.123 V of tail headroom at slow_cold (schematic).
+At the crossings the gain stays between 51.9 and 53.3 dB (tt at 0 and 70 C, slow_cold at 70 C and at VIN 0.6 V, fast_hot at 0 C and at VIN 0.45 V), and between 50.5 and 53.3 dB over sink currents of 0.13 to 2.7 uA at the three corners (exploration deck with the bench's loads).
 
-## Open
-fast_hot misses 50 dB by 6.7 dB, since the pair has only about 0.2 V of VSD there. The five-transistor topology cannot close this without a cascode or a different sink gate voltage.
+## First cut
+
+With an nfet_01v8 sink of 2/2 and a pair of three 16/20 in series, the gain was 50.6 dB at tt, 52.0 dB at slow_cold and 43.2 dB at fast_hot (ota bench, schematic). The pair's drain sits at OUT, which the sink sets, and its source one VSG above 0.4 V, so at fast_hot it kept only about 0.2 V of VSD. The kit's L 20 um LVT PMOS reaches an Early voltage of only 6 V at 0.2 V of VSD, against 20 V at 0.35 V.
+
+## Attempts on the way
+
+The LVT sink moves GATE down by about 0.11 V, and a narrow pair raises VSG, so both add to the pair's VSD. Each step below is from an exploration deck with the bench's sink copy and a fixed FB (schematic).
+
+| Pair | Mirror | Sink | tt | slow_cold | fast_hot | Seen |
+|---|---|---|---|---|---|---|
+| one 6/20 | five 2.5/20 | lvt 2/2 | 48.9 | 49.3 | 47.0 dB | the pair's own output resistance limits the gain |
+| three 18/20, n-well on the tail | six 2.5/20 | lvt 4/2 | 52.6 | 53.2 | 49.3 dB | without the body effect the pair keeps only 0.28 V at fast_hot |
+| three 18/20 | six 2.5/20 | lvt 4/2 | 53.2 | 53.3 | 52.3 dB | kept, then the mirror was narrowed for speed (ota-release-windup.md) |
+
+Going from a 2/2 to a 4/2 sink gave 1.3 dB at fast_hot. A pair of 24/20 devices buys tail headroom at slow_cold (0.125 V) but adds 33% of gate capacitance on FB, which the divider drives through 2.7 MOhm.
+
+## Leakage on OUT
+
+The hold's replica and its switch hang on OUT. With one 40/0.5 LVT switch the off leakage at fast_hot loaded OUT and the gain fell to 50.5 dB, against 52.1 dB with the replica removed (exploration deck, schematic). Two 40/1 switches in series give 51.9 dB. The feed PMOS, off at VSG = VIN - VOUT, costs a further 0.2 dB.
