@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 sim:
 	$(SIGNOFF) sim signoff/wattkin.toml function --corner tt
 
-test: pytest
+test: pytest gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
@@ -23,3 +23,11 @@ pending:
 
 model-bench:
 	@echo "model-bench: the behavioural model is not built yet" >&2; exit 1
+
+.PHONY: gds layout-png
+
+gds:
+	$(PYTHON_EXE) layout/wk_pump.py
+
+layout-png: gds
+	$(PYTHON_EXE) layout/plot.py

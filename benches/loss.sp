@@ -9,9 +9,7 @@ xclkgen clk_pin p1 p2 b1 b2 b1n b2n vin_pin 0 wk_clkgen
 xpump vin_pin p1 p2 b1 b2 b1n b2n 0 vout x4a x4b nw4 0 wk_pump
 xpnp x4a x4b nw4 0 wk_pnp
 
-* top-level wire loads of the phases until the pump is drawn
-cwire_p1 p1 0 120f
-cwire_p2 p2 0 120f
+* top-level wire loads of the boosted phases
 cwire_b1 b1 0 30f
 cwire_b2 b2 0 30f
 cwire_b1n b1n 0 30f

@@ -5,10 +5,7 @@ xpnp X4A X4B NW4 VSS wk_pnp
 xota VOUT VSS FB VREF GATE IBIAS VIN wk_ota
 xdivider VOUT FB VSS T2 T1 T0 wk_divider
 
-* wire loads until drawn
-* four mim bottom plates of about 1750 um2 of met3 over field, and the phase bus
-cwire_p1 P1 VSS 120f
-cwire_p2 P2 VSS 120f
+* wire loads between the blocks
 * boosted phases, about 200 um of met2 each
 cwire_b1 B1 VSS 30f
 cwire_b2 B2 VSS 30f
@@ -16,7 +13,6 @@ cwire_b1n B1N VSS 30f
 cwire_b2n B2N VSS 30f
 cwire_vout VOUT VSS 60f
 cwire_gate GATE VSS 15f
-cwire_nw4 NW4 VSS 20f
 cwire_fb FB VSS 15f
 cwire_clk CLK VSS 10f
 .ends wattkin

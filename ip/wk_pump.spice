@@ -22,13 +22,6 @@ XBP1A GP1A B1N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XBP1B GP1B B2N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XKP1A GP1A GP1B V2 V2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XKP1B GP1B GP1A V2 V2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-* wire-load estimates
-CW1A X1A VSS 20f
-CW1B X1B VSS 20f
-CWN1A GN1A VSS 5f
-CWN1B GN1B VSS 5f
-CWP1A GP1A VSS 5f
-CWP1B GP1B VSS 5f
 
 * stage 2
 XC2A X2A P2 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -45,12 +38,6 @@ XBP2A GP2A B2N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XBP2B GP2B B1N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XKP2A GP2A GP2B V3 V3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XKP2B GP2B GP2A V3 V3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-CW2A X2A VSS 20f
-CW2B X2B VSS 20f
-CWN2A GN2A VSS 5f
-CWN2B GN2B VSS 5f
-CWP2A GP2A VSS 5f
-CWP2B GP2B VSS 5f
 
 * stage 3
 XC3A X3A P1 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -67,12 +54,6 @@ XBP3A GP3A B1N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XBP3B GP3B B2N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XKP3A GP3A GP3B VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XKP3B GP3B GP3A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-CW3A X3A VSS 20f
-CW3B X3B VSS 20f
-CWN3A GN3A VSS 5f
-CWN3B GN3B VSS 5f
-CWP3A GP3A VSS 5f
-CWP3B GP3B VSS 5f
 
 * stage 4
 XC4A X4A P2 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -92,12 +73,6 @@ XBP4B GP4B B1N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * keepers to VAUX, since stage 4 has no next stage
 XKP4A GP4A GP4B VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XKP4B GP4B GP4A VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-CW4A X4A VSS 20f
-CW4B X4B VSS 20f
-CWN4A GN4A VSS 5f
-CWN4B GN4B VSS 5f
-CWP4A GP4A VSS 5f
-CWP4B GP4B VSS 5f
 
 * stage output decoupling
 * 300 fF a node. Without it a stage output moves by 0.1 to 0.2 v while the switches on it
@@ -115,9 +90,6 @@ XNAUXA XAUXA XAUXB V3 V3 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.
 XNAUXB XAUXB XAUXA V3 V3 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPAUXA VAUX GP4B XAUXA VAUX sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPAUXB VAUX GP4A XAUXB VAUX sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-CWAUXA XAUXA VSS 5f
-CWAUXB XAUXB VSS 5f
-CWAUX VAUX VSS 5f
 
 * sink
 * 4/2 um lvt: gate about 0.04 v lower than 2/2, which the ota gain needs at fast_hot
