@@ -1,16 +1,18 @@
-Wattkin two-phase clock generator and drivers
+Wattkin clock generator, booster and phase drivers from power-up
 
-* cell source impedance
-vcell cell 0 {vdd}
+* photovoltaic cell, ramped from 0 so that start-up from VIN alone is shown
+vcell cell 0 pwl(0 0 10u {vdd})
 rcell cell vin 1k
 ccell vin 0 1n
 vsupply vin vin_ip 0
 
-* 1 mhz clock at cell swing
-vclk clk_src 0 pulse(0 {vdd} 0 10n 10n 490n 1u)
-rclk clk_src clk 1k
+* 1 mhz clock at the cell's swing
+vsquare square 0 pulse(0 1 0 10n 10n 490n 1u)
+bclock clock_src 0 v = v(cell) * v(square)
+rclock clock_src clock_meter 1k
+vclock clock_meter clk 0
 
-xclkgen clk p1 p2 vin_ip 0 wk_clkgen
+xclkgen clk p1 p2 b1 b2 b1n b2n vin_ip 0 wk_clkgen
 
 * pump stand-in, four flying capacitors a phase
 vhold hold 0 {2*vdd}
@@ -18,14 +20,14 @@ vp1 p1 p1_load 0
 vp2 p2 p2_load 0
 cwire1 p1_load 0 0.1p
 cwire2 p2_load 0 0.1p
-xc1a t1a p1_load sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
-xc1b t1b p1_load sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
-xc1c t1c p1_load sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
-xc1d t1d p1_load sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
-xc2a t2a p2_load sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
-xc2b t2b p2_load sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
-xc2c t2c p2_load sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
-xc2d t2d p2_load sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
+xc1a t1a p1_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
+xc1b t1b p1_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
+xc1c t1c p1_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
+xc1d t1d p1_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
+xc2a t2a p2_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
+xc2b t2b p2_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
+xc2c t2c p2_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
+xc2d t2d p2_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
 r1a t1a hold 100k
 r1b t1b hold 100k
 r1c t1c hold 100k
@@ -35,34 +37,136 @@ r2b t2b hold 100k
 r2c t2c hold 100k
 r2d t2d hold 100k
 
-.save v(vin) v(p1) v(p2) i(vsupply) i(vp1) i(vp2)
+* boost stand-in, four 50 fF capacitors a line onto 10 fF boost nodes, and 30 fF of wire
+cwire_b1 b1 0 30f
+xcb1a b1 node_b1a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb1b b1 node_b1b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb1c b1 node_b1c sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb1d b1 node_b1d sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cnode_b1a node_b1a 0 10f
+cnode_b1b node_b1b 0 10f
+cnode_b1c node_b1c 0 10f
+cnode_b1d node_b1d 0 10f
+rnode_b1a node_b1a 0 100meg
+rnode_b1b node_b1b 0 100meg
+rnode_b1c node_b1c 0 100meg
+rnode_b1d node_b1d 0 100meg
+cwire_b2 b2 0 30f
+xcb2a b2 node_b2a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb2b b2 node_b2b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb2c b2 node_b2c sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb2d b2 node_b2d sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cnode_b2a node_b2a 0 10f
+cnode_b2b node_b2b 0 10f
+cnode_b2c node_b2c 0 10f
+cnode_b2d node_b2d 0 10f
+rnode_b2a node_b2a 0 100meg
+rnode_b2b node_b2b 0 100meg
+rnode_b2c node_b2c 0 100meg
+rnode_b2d node_b2d 0 100meg
+cwire_b1n b1n 0 30f
+xcb1na b1n node_b1na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb1nb b1n node_b1nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb1nc b1n node_b1nc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb1nd b1n node_b1nd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cnode_b1na node_b1na 0 10f
+cnode_b1nb node_b1nb 0 10f
+cnode_b1nc node_b1nc 0 10f
+cnode_b1nd node_b1nd 0 10f
+rnode_b1na node_b1na 0 100meg
+rnode_b1nb node_b1nb 0 100meg
+rnode_b1nc node_b1nc 0 100meg
+rnode_b1nd node_b1nd 0 100meg
+cwire_b2n b2n 0 30f
+xcb2na b2n node_b2na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb2nb b2n node_b2nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb2nc b2n node_b2nc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb2nd b2n node_b2nd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cnode_b2na node_b2na 0 10f
+cnode_b2nb node_b2nb 0 10f
+cnode_b2nc node_b2nc 0 10f
+cnode_b2nd node_b2nd 0 10f
+rnode_b2na node_b2na 0 100meg
+rnode_b2nb node_b2nb 0 100meg
+rnode_b2nc node_b2nc 0 100meg
+rnode_b2nd node_b2nd 0 100meg
+
+.save v(vin) v(clk) v(p1) v(p2) v(b1) v(b2) v(b1n) v(b2n) i(vsupply) i(vclock) i(vp1) i(vp2)
++ v(xclkgen.rail) v(xclkgen.down1) v(xclkgen.down2) v(vin_ip)
++ v(xclkgen.start1) v(xclkgen.start2) v(xclkgen.fly1) v(xclkgen.fly2)
++ v(xclkgen.up_gate1) v(xclkgen.up_gate2) v(xclkgen.kick1) v(xclkgen.kick2)
++ v(xclkgen.clamp_gate1) v(xclkgen.clamp_gate2)
 
 .control
 set num_threads=1
-tran 0.5n 10u 0 1n
 
-* levels from the pin voltage over the last period
-meas tran vin_avg avg v(vin) from=9u to=10u > /dev/null
+* every node starts at 0 V with the cell
+tran 1n 40.5u 0 1n uic
+
+* the last whole period, 39 to 40 us
+let t0 = 39u
+let t1 = 40u
+meas tran vin_avg avg v(vin) from=$&t0 to=$&t1 > /dev/null
 let half = vin_avg / 2
 let low = vin_avg * 0.1
 let high = vin_avg * 0.9
+meas tran rail_avg avg v(xclkgen.rail) from=$&t0 to=$&t1 > /dev/null
+echo "rail_v = $&rail_avg"
 
-* phase swings, which show a phase that never crosses half the pin voltage
-meas tran p1_max max v(p1) from=9u to=10u > /dev/null
-meas tran p1_min min v(p1) from=9u to=10u > /dev/null
-meas tran p2_max max v(p2) from=9u to=10u > /dev/null
-meas tran p2_min min v(p2) from=9u to=10u > /dev/null
-let p1_swing = p1_max - p1_min
-let p2_swing = p2_max - p2_min
-echo "p1_swing_v = $&p1_swing"
-echo "p2_swing_v = $&p2_swing"
+* start-up, taken as the first B1 pulse above 1.5 VIN
+let boost_level = vin_avg * 1.5
+let t_started = -1
+meas tran t_started when v(b1)=$&boost_level rise=1 > /dev/null
+if t_started > 0
+  let start_us = t_started * 1e6
+  echo "start_us = $&start_us"
+end
 
-* edges in the last period, in order
+* swings
+foreach line p1 p2
+  meas tran top max v($line) from=$&t0 to=$&t1 > /dev/null
+  meas tran bottom min v($line) from=$&t0 to=$&t1 > /dev/null
+  let swing = top - bottom
+  echo "{$line}_swing_v = $&swing"
+end
+meas tran b1_top max v(b1) from=$&t0 to=$&t1 > /dev/null
+meas tran b1_bottom min v(b1) from=$&t0 to=$&t1 > /dev/null
+meas tran b2_top max v(b2) from=$&t0 to=$&t1 > /dev/null
+meas tran b2_bottom min v(b2) from=$&t0 to=$&t1 > /dev/null
+meas tran b1n_top max v(b1n) from=$&t0 to=$&t1 > /dev/null
+meas tran b1n_bottom min v(b1n) from=$&t0 to=$&t1 > /dev/null
+meas tran b2n_top max v(b2n) from=$&t0 to=$&t1 > /dev/null
+meas tran b2n_bottom min v(b2n) from=$&t0 to=$&t1 > /dev/null
+let b1_swing = b1_top - b1_bottom
+let b2_swing = b2_top - b2_bottom
+let b1n_swing = b1n_top - b1n_bottom
+let b2n_swing = b2n_top - b2n_bottom
+echo "b1_swing_v = $&b1_swing"
+echo "b2_swing_v = $&b2_swing"
+echo "b1n_swing_v = $&b1n_swing"
+echo "b2n_swing_v = $&b2n_swing"
+let b_swing_min = b1_swing
+if b2_swing < b_swing_min
+  let b_swing_min = b2_swing
+end
+if b1n_swing < b_swing_min
+  let b_swing_min = b1n_swing
+end
+if b2n_swing < b_swing_min
+  let b_swing_min = b2n_swing
+end
+let b_ratio = b_swing_min / vin_avg
+echo "b_swing_min_vin = $&b_ratio"
+
+* phase crossings of half VIN, in order
 let t_p2_fall = -1
 let t_p1_rise = -1
 let t_p1_fall = -1
 let t_p2_rise = -1
-meas tran t_p2_fall when v(p2)=$&half fall=1 td=9u > /dev/null
+let t_p2_fall_next = -1
+let t_p1_rise_next = -1
+let t_start = t0 - 100n
+meas tran t_p2_fall when v(p2)=$&half fall=1 td=$&t_start > /dev/null
 if t_p2_fall > 0
   meas tran t_p1_rise when v(p1)=$&half rise=1 td=$&t_p2_fall > /dev/null
 end
@@ -72,88 +176,164 @@ end
 if t_p1_fall > 0
   meas tran t_p2_rise when v(p2)=$&half rise=1 td=$&t_p1_fall > /dev/null
 end
-
 if t_p2_rise > 0
+  meas tran t_p2_fall_next when v(p2)=$&half fall=1 td=$&t_p2_rise > /dev/null
+end
+if t_p2_fall_next > 0
+  meas tran t_p1_rise_next when v(p1)=$&half rise=1 td=$&t_p2_fall_next > /dev/null
+end
+
+if t_p1_rise_next > 0
   let dead_rise = (t_p1_rise - t_p2_fall) * 1e9
   let dead_fall = (t_p2_rise - t_p1_fall) * 1e9
   let dead = dead_rise
-  if dead_fall < dead_rise
+  if dead_fall < dead
     let dead = dead_fall
   end
-  let p1_high = (t_p1_fall - t_p1_rise) * 1e9
   echo "dead_time_rise_ns = $&dead_rise"
   echo "dead_time_fall_ns = $&dead_fall"
   echo "dead_time_ns = $&dead"
-  echo "p1_high_ns = $&p1_high"
+
+* final nmos gate over the low time of its phase
+  let from_gate = t_p1_fall + 20n
+  let to_gate = t_p1_rise_next - 20n
+  meas tran gate1_low min v(xclkgen.down1) from=$&from_gate to=$&to_gate > /dev/null
+  let from_gate = t_p2_fall + 20n
+  let to_gate = t_p2_rise - 20n
+  meas tran gate2_low min v(xclkgen.down2) from=$&from_gate to=$&to_gate > /dev/null
+  let gate_low = gate1_low
+  if gate2_low < gate_low
+    let gate_low = gate2_low
+  end
+  let gate_ratio = gate_low / vin_avg
+  echo "down_gate_v = $&gate_low"
+  echo "down_gate_vin = $&gate_ratio"
+
+* edges and margins of each phase and its two boosted lines
+  let margin_min = 1e9
+  let margins_found = 1
+  foreach k 1 2
+    if $k = 1
+      let t_up = t_p1_rise
+      let b_low = b1_bottom + 0.1 * b1_swing
+      let b_high = b1_bottom + 0.9 * b1_swing
+      let bn_low = b1n_bottom + 0.1 * b1n_swing
+      let bn_high = b1n_bottom + 0.9 * b1n_swing
+    else
+      let t_up = t_p2_rise
+      let b_low = b2_bottom + 0.1 * b2_swing
+      let b_high = b2_bottom + 0.9 * b2_swing
+      let bn_low = b2n_bottom + 0.1 * b2n_swing
+      let bn_high = b2n_bottom + 0.9 * b2n_swing
+    end
+    let t_before = t_up - 50n
+    let tp10r = -1
+    let tp90r = -1
+    let tp90f = -1
+    let tp10f = -1
+    let tb10r = -1
+    let tb90r = -1
+    let tb90f = -1
+    let tb10f = -1
+    let tbn90f = -1
+    let tbn10f = -1
+    let tbn10r = -1
+    let tbn90r = -1
+    meas tran tp10r when v(p$k)=$&low rise=1 td=$&t_before > /dev/null
+    meas tran tp90r when v(p$k)=$&high rise=1 td=$&t_before > /dev/null
+    meas tran tp90f when v(p$k)=$&high fall=1 td=$&t_up > /dev/null
+    meas tran tp10f when v(p$k)=$&low fall=1 td=$&t_up > /dev/null
+    meas tran tb10r when v(b$k)=$&b_low rise=1 td=$&t_before > /dev/null
+    meas tran tb90r when v(b$k)=$&b_high rise=1 td=$&t_before > /dev/null
+    if tb90r > 0
+      meas tran tb90f when v(b$k)=$&b_high fall=1 td=$&tb90r > /dev/null
+      meas tran tb10f when v(b$k)=$&b_low fall=1 td=$&tb90r > /dev/null
+    end
+    meas tran tbn90f when v(b{$k}n)=$&bn_high fall=1 td=$&t_before > /dev/null
+    meas tran tbn10f when v(b{$k}n)=$&bn_low fall=1 td=$&t_before > /dev/null
+    if tbn10f > 0
+      meas tran tbn10r when v(b{$k}n)=$&bn_low rise=1 td=$&tbn10f > /dev/null
+      meas tran tbn90r when v(b{$k}n)=$&bn_high rise=1 td=$&tbn10f > /dev/null
+    end
+    if tp10f > 0 and tb10f > 0 and tbn90r > 0
+      let p_rise = (tp90r - tp10r) * 1e9
+      let p_fall = (tp10f - tp90f) * 1e9
+      let b_rise = (tb90r - tb10r) * 1e9
+      let b_fall = (tb10f - tb90f) * 1e9
+      let bn_fall = (tbn10f - tbn90f) * 1e9
+      let bn_rise = (tbn90r - tbn10r) * 1e9
+      let b_width = (tb10f - tb10r) * 1e9
+      let m_b_rise = (tb10r - tp90r) * 1e9
+      let m_b_fall = (tp90f - tb10f) * 1e9
+      let m_bn_fall = (tbn90f - tp90r) * 1e9
+      let m_bn_rise = (tp90f - tbn90r) * 1e9
+      echo "p{$k}_rise_ns = $&p_rise"
+      echo "p{$k}_fall_ns = $&p_fall"
+      echo "b{$k}_rise_ns = $&b_rise"
+      echo "b{$k}_fall_ns = $&b_fall"
+      echo "b{$k}n_fall_ns = $&bn_fall"
+      echo "b{$k}n_rise_ns = $&bn_rise"
+      echo "b{$k}_high_ns = $&b_width"
+      echo "b{$k}_rise_margin_ns = $&m_b_rise"
+      echo "b{$k}_fall_margin_ns = $&m_b_fall"
+      echo "b{$k}n_fall_margin_ns = $&m_bn_fall"
+      echo "b{$k}n_rise_margin_ns = $&m_bn_rise"
+      if m_b_rise < margin_min
+        let margin_min = m_b_rise
+      end
+      if m_b_fall < margin_min
+        let margin_min = m_b_fall
+      end
+      if m_bn_fall < margin_min
+        let margin_min = m_bn_fall
+      end
+      if m_bn_rise < margin_min
+        let margin_min = m_bn_rise
+      end
+    else
+      let margins_found = 0
+    end
+  end
+  if margins_found > 0
+    echo "b_margin_min_ns = $&margin_min"
+  end
 end
 
-* 10 to 90 percent edges, each from its own window, only once all four crossings are found
-if t_p2_rise > 0
-  let t_start = t_p2_fall - 100n
-  let t_mid = t_p1_fall - 100n
-  let p1_rise = -1
-  let p1_fall = -1
-  let p2_rise = -1
-  let p2_fall = -1
-  meas tran p1_rise trig v(p1) val=$&low rise=1 td=$&t_start targ v(p1) val=$&high rise=1 td=$&t_start > /dev/null
-  meas tran p2_fall trig v(p2) val=$&high fall=1 td=$&t_start targ v(p2) val=$&low fall=1 td=$&t_start > /dev/null
-  meas tran p1_fall trig v(p1) val=$&high fall=1 td=$&t_mid targ v(p1) val=$&low fall=1 td=$&t_mid > /dev/null
-  meas tran p2_rise trig v(p2) val=$&low rise=1 td=$&t_mid targ v(p2) val=$&high rise=1 td=$&t_mid > /dev/null
-  if p1_rise > 0
-    let p1_rise_ns = p1_rise * 1e9
-    echo "p1_rise_ns = $&p1_rise_ns"
-  end
-  if p1_fall > 0
-    let p1_fall_ns = p1_fall * 1e9
-    echo "p1_fall_ns = $&p1_fall_ns"
-  end
-  if p2_rise > 0
-    let p2_rise_ns = p2_rise * 1e9
-    echo "p2_rise_ns = $&p2_rise_ns"
-  end
-  if p2_fall > 0
-    let p2_fall_ns = p2_fall * 1e9
-    echo "p2_fall_ns = $&p2_fall_ns"
-  end
-end
-
-* power over one whole period, pumping charge taken out at pin voltage
-let p_pin = v(vin) * i(vsupply)
+* power over the period, charge into the flying capacitors taken out at pin voltage
+let p_pin = v(vin) * i(vsupply) + v(clk) * i(vclock)
 let p_pump = v(vin) * ((i(vp1) + abs(i(vp1))) + (i(vp2) + abs(i(vp2)))) / 2
-meas tran pin_avg avg p_pin from=9u to=10u > /dev/null
-meas tran pump_avg avg p_pump from=9u to=10u > /dev/null
+meas tran pin_avg avg p_pin from=$&t0 to=$&t1 > /dev/null
+meas tran pump_avg avg p_pump from=$&t0 to=$&t1 > /dev/null
 let power = (pin_avg - pump_avg) * 1e6
 let pump_power = pump_avg * 1e6
 echo "power_uw = $&power"
 echo "pump_charge_uw = $&pump_power"
 
-* driver drop and on-resistance mid-phase, pull-up on p1 and pull-down on p2
-if t_p2_rise > 0
-  let t_up = (t_p1_rise + t_p1_fall) / 2
-  let t_down = (t_p2_fall + t_p2_rise) / 2
-  meas tran vin_up find v(vin) at=$&t_up > /dev/null
-  meas tran p1_up find v(p1) at=$&t_up > /dev/null
-  meas tran i_up find i(vp1) at=$&t_up > /dev/null
-  meas tran p2_down find v(p2) at=$&t_down > /dev/null
-  meas tran i_down find i(vp2) at=$&t_down > /dev/null
-  let drop_up = (vin_up - p1_up) * 1e3
-  let drop_down = p2_down * 1e3
-  let ron_up = (vin_up - p1_up) / i_up / 1e3
-  let ron_down = p2_down / (-i_down) / 1e3
-  let drop = drop_up
-  if drop_down > drop_up
-    let drop = drop_down
-  end
-  let ron = ron_up
-  if ron_down > ron_up
-    let ron = ron_down
-  end
-  let rc = ron * 14
-  echo "driver_drop_mv = $&drop"
-  echo "driver_ron_up_kohm = $&ron_up"
-  echo "driver_ron_down_kohm = $&ron_down"
-  echo "driver_rc_ns = $&rc"
-end
+* largest voltage across a device over the whole run, start-up included
+let across = v(xclkgen.rail)
+let stress = across
+let across = v(xclkgen.start1)
+let stress = (stress + across + abs(stress - across)) / 2
+let across = v(xclkgen.start2)
+let stress = (stress + across + abs(stress - across)) / 2
+let across = v(xclkgen.fly1)
+let stress = (stress + across + abs(stress - across)) / 2
+let across = v(xclkgen.fly2)
+let stress = (stress + across + abs(stress - across)) / 2
+let across = v(xclkgen.clamp_gate1) - v(vin_ip)
+let stress = (stress + across + abs(stress - across)) / 2
+let across = v(xclkgen.clamp_gate2) - v(vin_ip)
+let stress = (stress + across + abs(stress - across)) / 2
+let across = v(vin_ip) - v(xclkgen.up_gate1)
+let stress = (stress + across + abs(stress - across)) / 2
+let across = v(vin_ip) - v(xclkgen.up_gate2)
+let stress = (stress + across + abs(stress - across)) / 2
+let across = v(xclkgen.kick1) - v(xclkgen.up_gate1)
+let stress = (stress + across + abs(stress - across)) / 2
+let across = v(xclkgen.kick2) - v(xclkgen.up_gate2)
+let stress = (stress + across + abs(stress - across)) / 2
+let stress_max = maximum(stress)
+echo "vmax_device_v = $&stress_max"
 .endc
 
 .end

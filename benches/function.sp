@@ -10,6 +10,8 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(xdut.gate) v(xdut.nw4)
+* the clock generator's edges dominate the cpu time; 1e-3 moved vout by 0.2 mV at tt
+option reltol=1e-3
 tran 5n 400u uic
 set wr_singlescale
 set wr_vecnames

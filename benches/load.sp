@@ -12,6 +12,8 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(xdut.fb) v(vref_pin) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
+* the clock generator's edges dominate the cpu time; 1e-3 moved vout by 0.2 mV at tt
+option reltol=1e-3
 tran 5n 300u
 set wr_singlescale
 set wr_vecnames

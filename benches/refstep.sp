@@ -12,6 +12,8 @@ cload vout 0 {cload}
 .control
 set num_threads=1
 save v(vout)
+* the clock generator's edges dominate the cpu time; 1e-3 moved vout by 0.2 mV at tt
+option reltol=1e-3
 tran 5n 220u
 set wr_singlescale
 set wr_vecnames

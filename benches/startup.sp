@@ -7,14 +7,26 @@ vref_src vref_src 0 0.4
 vload_level load_level 0 0
 cload vout 0 20p
 
+.save v(vout) v(vin_pin) v(xdut.b1) v(xdut.b1n) v(xdut.b2) v(xdut.b2n) v(xdut.gate) v(xdut.nw4)
++ v(xdut.p1) v(xdut.p2) v(xdut.x4a) v(xdut.x4b) v(xdut.xclkgen.rail) v(xdut.xpump.gn1a)
++ v(xdut.xpump.gn1b) v(xdut.xpump.gn2a) v(xdut.xpump.gn2b) v(xdut.xpump.gn3a) v(xdut.xpump.gn3b)
++ v(xdut.xpump.gn4a) v(xdut.xpump.gn4b) v(xdut.xpump.gp1a) v(xdut.xpump.gp1b) v(xdut.xpump.gp2a)
++ v(xdut.xpump.gp2b) v(xdut.xpump.gp3a) v(xdut.xpump.gp3b) v(xdut.xpump.gp4a) v(xdut.xpump.gp4b)
++ v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.v3) v(xdut.xpump.vaux) v(xdut.xpump.x1a)
++ v(xdut.xpump.x1b) v(xdut.xpump.x2a) v(xdut.xpump.x2b) v(xdut.xpump.x3a) v(xdut.xpump.x3b)
++ v(xdut.xpump.xauxa) v(xdut.xpump.xauxb)
+
 .control
 set num_threads=1
-save v(vout) v(vin_pin) v(xdut.p1) v(xdut.p2) v(xdut.gate) v(xdut.nw4) v(xdut.x4a) v(xdut.x4b)
+* the clock generator's edges dominate the cpu time; 1e-3 moved vout by 0.2 mV at tt
+option reltol=1e-3
 tran 5n 300u uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vout)
-wrdata stress.txt v(vout) v(vin_pin) v(xdut.p1) v(xdut.p2) v(xdut.gate) v(xdut.nw4) v(xdut.x4a) v(xdut.x4b)
+wrdata stress.txt v(vout) v(vin_pin) v(xdut.b1) v(xdut.b1n) v(xdut.b2) v(xdut.b2n) v(xdut.gate) v(xdut.nw4) v(xdut.p1) v(xdut.p2) v(xdut.x4a) v(xdut.x4b) v(xdut.xclkgen.rail) v(xdut.xpump.gn1a) v(xdut.xpump.gn1b) v(xdut.xpump.gn2a) v(xdut.xpump.gn2b) v(xdut.xpump.gn3a) v(xdut.xpump.gn3b) v(xdut.xpump.gn4a) v(xdut.xpump.gn4b) v(xdut.xpump.gp1a) v(xdut.xpump.gp1b) v(xdut.xpump.gp2a) v(xdut.xpump.gp2b) v(xdut.xpump.gp3a) v(xdut.xpump.gp3b) v(xdut.xpump.gp4a) v(xdut.xpump.gp4b) v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.v3) v(xdut.xpump.vaux) v(xdut.xpump.x1a) v(xdut.xpump.x1b) v(xdut.xpump.x2a) v(xdut.xpump.x2b) v(xdut.xpump.x3a) v(xdut.xpump.x3b) v(xdut.xpump.xauxa) v(xdut.xpump.xauxb)
+* device terminal pairs, from benches/stress_pairs.py
+shell cp $ROOT/benches/startup_pairs.txt pairs.txt
 echo "period 1e-6" > schedule.txt
 echo "step 0" >> schedule.txt
 echo "stop 300e-6" >> schedule.txt

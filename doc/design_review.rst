@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Their findings, and the cases of a second reading of the plan, are kept here with the test or run that covers each. A row marked pending is on ``signoff/pending`` with its figure. Figures in the R rows come from the reviewers' hand analysis of the plan; figures in the S rows come from simulation of the schematic.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Their findings, and the cases of a second reading of the plan, are kept here with the test or run that covers each. A row marked pending is on ``signoff/pending`` with its figure. Figures in the R rows come from the reviewers' hand analysis of the plan; figures in the S and F rows come from simulation of the schematic; the D rows come from a reviewer's hand analysis with single-device operating points, and the G rows from a fresh review of the four-phase gate drive, worked by hand and checked with small decks on the kit's models.
 
 .. list-table::
    :header-rows: 1
@@ -80,10 +80,65 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - S1
      - Found in simulation of the first cut: the pfet clamps the opposite flying node near the stage output, so a cross-coupled recharge nfet has one stage gain (about 0.2 V) on its gate for most of the half period, and the pump gave 1.34 uA at 1.2 V, VIN 0.5 V, tt (pump bench, schematic).
      - high
-     - Recharge gates of stages 1 to 3 come from the next stage's node on the same phase, and stage 4 has a small booster pair on VOUT. This changes the pump's topology and has not yet had the independent review the plan had.
-     - ``pump`` bench rows pump_open and pump_capacity; function and load rows.
+     - Superseded by the boosted gate drive (D1, B1 below): every switch now takes its gate from a boost node, and the next-stage gates and the stage-4 booster of the first cut are gone.
+     - ``pump`` bench rows pump_open, pump_capacity, pump_nmos_off and pump_pmos_off at every corner.
    * - S2
      - The start-up hold must be fed from VIN, which the planned ports of wk_ota did not carry.
      - medium
      - wk_ota has a seventh port, VIN.
      - startup and function rows.
+   * - D1
+     - At the end of a transfer the conducting pfet has its gate on the recharged opposite node, so its VSG falls to one stage gain (0.19 V at slow_cold), where a 4 um pfet_01v8_lvt carries 13 nA, and each stage keeps about 0.15 V of its swing.
+     - high
+     - Every transfer pfet takes its gate from a boost node on its own BN phase, which falls about 2 VIN times the coupling ratio below the rest level while its phase transfers.
+     - ``pump`` bench pmos_drive_v and rows pump_open and pump_capacity at every corner; the crossing ss with cap low, VIN 0.45 V, in doc/crossings.md.
+   * - D2
+     - An off pfet with its gate at its source leaks 0.27 uA at ff, 70 C, VSD 0.19 V, so four stages leak about 1 uA back and output_load at fast_hot, VIN 0.45 V, fails.
+     - high
+     - The pfet boost node rests on the next stage's output (stage 4: VAUX), so an off pfet sits at VSG of minus one stage gain.
+     - ``pump`` bench rows pump_pmos_off (at least 0.1 V), pump_backward (at most 0.05 uA) and pump_rest_level at every corner.
+   * - D3
+     - With 3.0 pF and 0.05 pF of parasitics, slow_cold at VIN 0.5 V gives 2.16 uA against 2.1 uA, and no capacitance also meets pump_open at fast_hot once D2's leakage counts.
+     - medium
+     - 2.91 pF a branch, 2/0.5 um nfets and 4/0.35 um pfets with boosted gates firmly off; the parasitics of a drawn flying node are about 11 fF. Both pump rows hold within 0.5% of their limits at every CI corner and both crossings (schematic and extracted).
+     - ``pump`` bench rows pump_open and pump_capacity at every corner, and on the extracted netlist; ``wk_pump`` configuration row pump_headroom.
+   * - D4
+     - The sink takes the pump's excess continuously, mostly from VOUT through the stage-4 drain junctions, so the ripple follows the pump's whole current: 13.2 to 14.0 mV p-p over the first cut's mismatch run against the 10 mV share.
+     - medium
+     - The stage-4 pfet has two fingers on a shared drain with the sources outside, and the wk_pnp emitters equal that source area, so the flying node that transfers carries about two thirds of the well current.
+     - ripple and budget_ripple over the mismatch run at VIN 0.6 V; the crossing ss, 0 C, VIN 0.6 V in doc/crossings.md.
+   * - F1
+     - At tt, 0 C, VIN 0.5 V, 1 uA the output ran past 1.26 V after power-up. The hold released at 0.84 V, the OTA then wound GATE down to 0.21 V while the output rose, and with the output only 3% high it could lift GATE again at 1 to 3 mV/us.
+     - high
+     - The hold releases only once the tail current is established and FB is within about 30 mV of VREF, so on a slow power-up it lets go just below the target and GATE moves by 9 to 34 mV afterwards.
+     - function bench at 0 and 70 C for tt, ss and ff (doc/crossings.md); ``ota`` bench hold_release_v at every corner.
+   * - F2
+     - During power-up the held sink pulled NW4 within a few mV of ground, so the stage-4 sources injected into the substrate through the PNP, and at VIN 0.45 V the output reached only 0.97 V at 400 us.
+     - medium
+     - The hold's replica is an LVT copy twenty sinks wide fed through 1.2 MOhm, which holds the sink at 2 to 15 nA, a tenth to a hundredth of the first cut's held current, while GATE still starts near the sink's turn-on.
+     - ``ota`` bench hold_sink_na; startup rows and function at slow_cold.
+   * - B1
+     - Found while the gate drive was planned: a boost node can only move the way its phase moves, and none of P1, P2, B1 and B2 falls after P1 rises, so a pfet boost node on B2 would stay on from the end of one P2 window to the start of the next and conduct backward at both ends of its transfer.
+     - high
+     - wk_clkgen also makes B1N and B2N, the complements of B1 and B2 from the same booster level; wk_clkgen and wk_pump carry two more ports.
+     - ``clkgen`` bench rows clkgen_boost_swing and clkgen_boost_margin; ``pump`` bench pmos_drive_v and pump_pmos_off.
+   * - G1
+     - With the pfet rest level one stage gain above its source, the end-of-conduction drive at slow_cold, VIN 0.45 V, is the coupling ratio times 1.8 VIN less 0.19 V, 0.55 to 0.62 V (1.2 to 1.4 VIN) against the 1.6 VIN of the plan; a 1 um pfet then leaves 23 mV on a 2.9 pF node after 450 ns.
+     - high
+     - The drive budget is what the boost levels give. The pfets are 4 um with 200 fF boost capacitors (coupling about 0.9), the nfet boost capacitors 60 fF; the widths were chosen on the pump bench at ss and ff with cap low.
+     - ``pump`` bench nmos_drive_v (0.66 to 0.70 V) and pmos_drive_v (0.50 to 0.55 V) at every corner, rows pump_open and pump_capacity.
+   * - G2
+     - A diode peak detector on X4A and X4B for the stage-4 rest level settles within a few tens of mV of VOUT at ff, 70 C, cap low, VIN 0.45 V, where a 1 um stage-4 pfet leaks 30 to 97 nA, about 0.1 uA of backward current.
+     - high
+     - VAUX comes from a small unloaded replica of stage 4 on V3 whose pfets take their gates from GP4A and GP4B; it sits 0.16 to 0.26 V above VOUT.
+     - ``pump`` bench rows pump_rest_level (at least 0.1 V) and pump_backward at every corner.
+   * - G3
+     - A 20/6 LVT pair puts its common source at 0.572 V at ff, 70 C, so with the LVT sink's GATE at 0.48 V the pair has 0.09 V of VSD and the 50 dB row is at risk.
+     - medium
+     - Three 18/20 LVT devices in series a side (W/L 0.3) and a 4/2 LVT sink; the pair keeps 0.36 V at fast_hot and the tail 0.13 V at slow_cold, VOUT 1.14 V.
+     - ``ota`` bench rows ota_gain and ota_tail_headroom, pair_vsd_v printed at every corner.
+   * - G4
+     - The change's first section stated that no phase falls after P1 rises, which B1 does.
+     - low
+     - Reworded in the plan change: no phase has a falling edge at the start of P1's window and a rising edge before its end.
+     - none needed.

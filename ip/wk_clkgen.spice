@@ -1,81 +1,228 @@
-.subckt wk_clkgen CLK P1 P2 VIN VSS
+.subckt wk_clkgen CLK P1 P2 B1 B2 B1N B2N VIN VSS
 
-* clock inverter
-* 2 um at l 0.5: drives one nor input, nmos is the weak device at ss 0 C
-xnclk clk_bar CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1 um: pmos carries about ten times the nmos current per um
-xpclk clk_bar CLK VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* start-up doubler on the clock pin
+* it brings the rail up from VIN alone, so every gate in it sees only VIN. The clock_bar
+* devices are sized for ss, 0 C, where the nmos carries a thousandth of its boosted current.
+xpclock clock_bar CLK VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnclock clock_bar CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xcstart1 start1 CLK sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcstart2 start2 clock_bar sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* l 0.5 gives the most current per um of gate at VGS = VIN, ss 0 C
+xnstart1 VIN start2 start1 VIN sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xnstart2 VIN start1 start2 VIN sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* l 0.35: at l 0.5 the transfer is four times weaker at ss and start-up stalls near 0.6 V
+xpstart1 rail start2 start1 rail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpstart2 rail start1 start2 rail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* phase 1 nor, released by phase 2
-* 6 um at l 0.5: pulls the nor output down against the pre-driver gate at ss 0 C
-xnnor_clock1 nor1 clk_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xnnor_hold1 nor1 hold2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-* 3 um fingers: two in series still outpull the nmos pair
-xpnor_clock1 stack1 clk_bar VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpnor_hold1 nor1 hold2 stack1 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* main doubler on the phases
+xcfly1 fly1 P1 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcfly2 fly2 P2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+* each clamp gate is kicked from the other phase's pull-up signal, so it sits most of a
+* rail swing above VIN while its own phase is low, and at VIN otherwise
+xcclamp1 clamp_gate1 up2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xcclamp2 clamp_gate2 up1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xnkeep_clamp1 VIN clamp_gate2 clamp_gate1 VIN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnkeep_clamp2 VIN clamp_gate1 clamp_gate2 VIN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnclamp1 VIN clamp_gate1 fly1 VIN sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xnclamp2 VIN clamp_gate2 fly2 VIN sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* the transfer conducts only inside its B window, with the whole rail as gate drive. Gated
+* any earlier, it drains the rail into a flying node that has not risen yet during start-up.
+xpfly1 rail B1N fly1 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpfly2 rail B2N fly2 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcrail rail VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* phase 1 pre-driver
-* 28 um: about a sixth of the final nmos
-xnpre1 gate1 nor1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.5 as=8.12 ad=8.12 ps=56.58 pd=56.58
-* two 3 um fingers: 3 um gives the most pmos current per um
-xppre1_0 gate1 nor1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xppre1_1 gate1 nor1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* clock into the rail domain
+* the pull-up is sourced from start2, not from the rail, so it keeps VIN of drive while
+* the rail is still low during start-up
+xprequest request_bar start1 start2 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnrequest request_bar CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xprequest_buffer request request_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnrequest_buffer request request_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* phase 1 request, released once the phase 2 pull-down is on
+* the poly sets the dead time at fast_hot
+xpwant1_0 want1_a request_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpwant1_1 want1_b down_bar2 want1_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrwant1 want1_b want1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=150
+xnwant1_0 want1 request_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwant1_1 want1 down_bar2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* phase 1 drive, held until B1 is down
+* the poly sets the margin between the end of B1 and the fall of P1
+xphold1_0 hold1_a want1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xphold1_1 hold1_b B1 hold1_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrhold1 hold1_b hold1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=250
+xnhold1_0 hold1 want1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnhold1_1 hold1 B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdrive1 drive1 hold1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xndrive1 drive1 hold1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* phase 1 driver sequence
+xpup_bar1_0 up_bar1 drive1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpup_bar1_1 up_bar1 down_bar1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnup_bar1_0 up_bar1 drive1 up_bar1_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnup_bar1_1 up_bar1_a down_bar1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* up also kicks the other phase's clamp gate
+xpup1 up1 up_bar1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xnup1 up1 up_bar1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xpkick1 kick1 up1 rail rail sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xnkick1 kick1 up1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the long nmos trips late, so the final nmos waits until the final pmos is off
+xpkick_high1 kick_high1 kick1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnkick_high1 kick_high1 kick1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdown1_0 down1_a drive1 rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpdown1_1 down1 kick_high1 down1_a rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xndown1_0 down1 drive1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xndown1_1 down1 kick_high1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdown_bar1 down_bar1 down1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xndown_bar1 down_bar1 down1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * phase 1 final driver
-* 160 um at l 0.5: sinks the flying-capacitor current, sized against tt power
-xnfinal1 P1 gate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 as=46.4 ad=46.4 ps=320.58 pd=320.58
-* ten 3 um fingers: sources the same current with a tenth of the nmos gate area
-xpfinal1_0 P1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_1 P1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_2 P1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_3 P1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_4 P1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_5 P1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_6 P1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_7 P1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_8 P1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_9 P1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* the coupling capacitor is five times the pmos gate, so the gate swings from VIN to
+* more than half of VIN below ground, and the pmos gets about 1.7 VIN of drive
+xccouple1 up_gate1 kick1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xpkeep1 up_gate1 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* 12 um carries the flying capacitors' initial 18 uA, so the phase passes 90% of VIN
+* within 10 ns at ss, 0 C
+xpfinal1_0 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal1_1 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal1_2 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal1_3 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* with the rail on its gate 4 um pulls the phase down in about 5 ns at ss, 0 C
+xnfinal1 P1 down1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* phase 1 hold to the other nor
-* the nor output is fed back, not the phase, so a phase that cannot finish its swing at ss 0 C
-* never stalls the other one. 40 um of xhigh poly (about 120 kohm) with the nor gate sets
-* the floor of the dead time at ff 70 C, where gate delays alone give under 4 ns.
-xrhold1 hold1 nor1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=40
+* B1 window, opened once P1 is up
+* the sense nmos has only the phase on its gate, and the poly sets the rise margin at fast_hot
+xpwindow1_0 window1_bar want1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpwindow1_1 window1_bar fly1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwindow1_0 window1_bar want1 window1_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwindow1_1 window1_a P1 window1_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrwindow1 window1_b VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=250
+xpwindow_buffer1 window1 window1_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwindow_buffer1 window1 window1_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* about 5 ns in which B and BN share their charge before the drivers take over
+xrlate1 window1 window1_r VSS sky130_fd_pr__res_xhigh_po_0p35 l=150
+xplate1_0 window1_f window1_r rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnlate1_0 window1_f window1_r VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xplate1_1 window1_late window1_f rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnlate1_1 window1_late window1_f VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* phase 2 nor, released by phase 1
-* 6 um at l 0.5: pulls the nor output down against the pre-driver gate at ss 0 C
-xnnor_clock2 nor2 CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xnnor_hold2 nor2 hold1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-* 3 um fingers: two in series still outpull the nmos pair
-xpnor_clock2 stack2 CLK VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpnor_hold2 nor2 hold1 stack2 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* B1 and B1N drivers
+xpon1_0 on_bar1 window1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpon1_1 on_bar1 window1_late rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnon1_0 on_bar1 window1 on_bar1_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnon1_1 on_bar1_a window1_late VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpon1 on1 on_bar1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnon1 on1 on_bar1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpoff1_0 off1_a window1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpoff1_1 off1 window1_late off1_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnoff1_0 off1 window1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnoff1_1 off1 window1_late VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpoff_bar1 off_bar1 off1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnoff_bar1 off_bar1 off1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpshare_gate1_0 share_bar1 on_bar1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpshare_gate1_1 share_bar1 off_bar1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnshare_gate1_0 share_bar1 on_bar1 share1_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnshare_gate1_1 share1_a off_bar1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* the share halves what the rail supplies to the lines
+xpshare1 B1 share_bar1 B1N rail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* each line carries about 70 fF, and the drivers finish its edge in about 20 ns at ss, 0 C
+xpb1 B1 on_bar1 rail rail sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xnb1 B1 off1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xpbn1 B1N off_bar1 rail rail sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xnbn1 B1N on1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
-* phase 2 pre-driver
-* 28 um: about a sixth of the final nmos
-xnpre2 gate2 nor2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.5 as=8.12 ad=8.12 ps=56.58 pd=56.58
-* two 3 um fingers: 3 um gives the most pmos current per um
-xppre2_0 gate2 nor2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xppre2_1 gate2 nor2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* phase 2 request, released once the phase 1 pull-down is on
+* the poly sets the dead time at fast_hot
+xpwant2_0 want2_a request rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpwant2_1 want2_b down_bar1 want2_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrwant2 want2_b want2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=150
+xnwant2_0 want2 request VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwant2_1 want2 down_bar1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* phase 2 drive, held until B2 is down
+* the poly sets the margin between the end of B2 and the fall of P2
+xphold2_0 hold2_a want2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xphold2_1 hold2_b B2 hold2_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrhold2 hold2_b hold2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=250
+xnhold2_0 hold2 want2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnhold2_1 hold2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdrive2 drive2 hold2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xndrive2 drive2 hold2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* phase 2 driver sequence
+xpup_bar2_0 up_bar2 drive2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpup_bar2_1 up_bar2 down_bar2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnup_bar2_0 up_bar2 drive2 up_bar2_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnup_bar2_1 up_bar2_a down_bar2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* up also kicks the other phase's clamp gate
+xpup2 up2 up_bar2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xnup2 up2 up_bar2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xpkick2 kick2 up2 rail rail sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xnkick2 kick2 up2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the long nmos trips late, so the final nmos waits until the final pmos is off
+xpkick_high2 kick_high2 kick2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnkick_high2 kick_high2 kick2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdown2_0 down2_a drive2 rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpdown2_1 down2 kick_high2 down2_a rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xndown2_0 down2 drive2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xndown2_1 down2 kick_high2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdown_bar2 down_bar2 down2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xndown_bar2 down_bar2 down2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * phase 2 final driver
-* 160 um at l 0.5: sinks the flying-capacitor current, sized against tt power
-xnfinal2 P2 gate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 as=46.4 ad=46.4 ps=320.58 pd=320.58
-* ten 3 um fingers: sources the same current with a tenth of the nmos gate area
-xpfinal2_0 P2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_1 P2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_2 P2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_3 P2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_4 P2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_5 P2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_6 P2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_7 P2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_8 P2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_9 P2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* the coupling capacitor is five times the pmos gate, so the gate swings from VIN to
+* more than half of VIN below ground, and the pmos gets about 1.7 VIN of drive
+xccouple2 up_gate2 kick2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xpkeep2 up_gate2 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* 12 um carries the flying capacitors' initial 18 uA, so the phase passes 90% of VIN
+* within 10 ns at ss, 0 C
+xpfinal2_0 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal2_1 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal2_2 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal2_3 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* with the rail on its gate 4 um pulls the phase down in about 5 ns at ss, 0 C
+xnfinal2 P2 down2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* phase 2 hold to the other nor
-* the nor output is fed back, not the phase, so a phase that cannot finish its swing at ss 0 C
-* never stalls the other one. 40 um of xhigh poly (about 120 kohm) with the nor gate sets
-* the floor of the dead time at ff 70 C, where gate delays alone give under 4 ns.
-xrhold2 hold2 nor2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=40
+* B2 window, opened once P2 is up
+* the sense nmos has only the phase on its gate, and the poly sets the rise margin at fast_hot
+xpwindow2_0 window2_bar want2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpwindow2_1 window2_bar fly2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwindow2_0 window2_bar want2 window2_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwindow2_1 window2_a P2 window2_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrwindow2 window2_b VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=250
+xpwindow_buffer2 window2 window2_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwindow_buffer2 window2 window2_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* about 5 ns in which B and BN share their charge before the drivers take over
+xrlate2 window2 window2_r VSS sky130_fd_pr__res_xhigh_po_0p35 l=150
+xplate2_0 window2_f window2_r rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnlate2_0 window2_f window2_r VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xplate2_1 window2_late window2_f rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnlate2_1 window2_late window2_f VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* B2 and B2N drivers
+xpon2_0 on_bar2 window2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpon2_1 on_bar2 window2_late rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnon2_0 on_bar2 window2 on_bar2_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnon2_1 on_bar2_a window2_late VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpon2 on2 on_bar2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnon2 on2 on_bar2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpoff2_0 off2_a window2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpoff2_1 off2 window2_late off2_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnoff2_0 off2 window2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnoff2_1 off2 window2_late VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpoff_bar2 off_bar2 off2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnoff_bar2 off_bar2 off2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpshare_gate2_0 share_bar2 on_bar2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpshare_gate2_1 share_bar2 off_bar2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnshare_gate2_0 share_bar2 on_bar2 share2_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnshare_gate2_1 share2_a off_bar2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* the share halves what the rail supplies to the lines
+xpshare2 B2 share_bar2 B2N rail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* each line carries about 70 fF, and the drivers finish its edge in about 20 ns at ss, 0 C
+xpb2 B2 on_bar2 rail rail sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xnb2 B2 off2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xpbn2 B2N off_bar2 rail rail sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xnbn2 B2N on2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
 .ends wk_clkgen

@@ -125,12 +125,12 @@ def test_startup_overshoot_and_stress(tmp_path, peak_pct):
 
 def test_startup_stress_takes_only_listed_pairs(tmp_path):
     startup_case(tmp_path, 4.0)
-    (tmp_path / "pairs.txt").write_text("v(xdut.boost) 0\n")
+    (tmp_path / "pairs.txt").write_text("* boosted node\nv(xdut.boost) 0\n")
     figures = benches.startup(tmp_path)
     assert figures["vmax_device_v"] == pytest.approx(1.2 * 1.04 + 0.9, rel=0.01)
 
 
-@pytest.mark.parametrize("pairs", [None, "", "v(vout)\n", "v(vout) v(xdut.missing)\n"])
+@pytest.mark.parametrize("pairs", [None, "", "* only a comment\n", "v(vout)\n", "v(vout) v(xdut.missing)\n"])
 def test_startup_pairs_missing_or_garbled_fail(tmp_path, pairs):
     startup_case(tmp_path, 4.0)
     if pairs is None:

@@ -75,7 +75,7 @@ def read_pairs(path):
         with open(path) as handle:
             for number, line in enumerate(handle, start=1):
                 fields = line.split()
-                if not fields:
+                if not fields or fields[0].startswith("*"):
                     continue
                 if len(fields) != 2:
                     raise MeasureError(f"{path}:{number}: expected two node names")

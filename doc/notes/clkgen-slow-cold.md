@@ -23,3 +23,7 @@ slow_cold stays open. A forward-biased p-well was tried in one run: every clock 
 ## Trap
 
 The kit's sky130_fd_pr__model__parasitic__diode_pw2dn, placed with area 2000 and perim 300 on the p-well node, held that node at 0 V. The likely cause is a unit mismatch in area and perim that makes its capacitance enormous, but this was not confirmed. When it was given area 2e-9 it had no visible effect. The p-well to deep n-well junction is therefore not modelled in the run above, and its units must be checked before it is used.
+
+## Resolution
+
+The cell was replaced by the boosted design described in the note "Clock generator and booster". Its final NMOS has the boost rail, about 1.75 VIN, on its gate for the whole low time of its phase, and its final PMOS has about 1.7 VIN of drive from a coupled gate. At slow_cold both phases now swing 0.434 V with 36.5 ns of dead time, edges of 6.9 ns rising and 5.3 ns falling, and the cell starts from VIN ramping from 0 (clkgen bench, schematic, run build/clkgen/sc3).
