@@ -24,10 +24,15 @@ pending:
 model-bench:
 	@echo "model-bench: the behavioural model is not built yet" >&2; exit 1
 
-.PHONY: gds layout-png
+.PHONY: gds layout-png crossings
 
 gds:
 	$(PYTHON_EXE) layout/wk_pump.py
 
 layout-png: gds
 	$(PYTHON_EXE) layout/plot.py
+
+# the crossings of process, passives, supply and temperature, run once outside CI; the figures go
+# into doc/crossings.md
+crossings: gds
+	JOBS=$${JOBS:-8} crossings/run.sh

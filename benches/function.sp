@@ -10,14 +10,16 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(xdut.gate) v(xdut.nw4)
-* the clock generator's edges dominate the cpu time; 1e-3 moved vout by 0.2 mV at tt
-option reltol=1e-3
-tran 5n 400u uic
+* the clock generator's edges dominate the cpu time; 1e-3 moved vout by 0.2 mV at tt. Steps of
+* 10 ns ran away at fast_hot (rail at 12 V after 85 us), so the step stays at 5 ns. nodedamping
+* keeps newton steps from flinging the clock generator's poly ends
+option reltol=1e-3 nodedamping=1
+tran 5n 300u uic
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(vout) v(xdut.gate) v(xdut.nw4)
 echo "period 1e-6" > schedule.txt
-echo "stop 400e-6" >> schedule.txt
+echo "stop 300e-6" >> schedule.txt
 echo "window 10e-6" >> schedule.txt
 .endc
 .end

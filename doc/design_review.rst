@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The stage-4 PMOS junction diodes carry part of the well current, so the in-circuit multiplication is 1.5 to 4, not beta+1.
      - medium
      - The sink is sized for I_D/1.5; the multiplication is measured in circuit and used as the model's beta.
-     - ``pump`` bench rows well_multiplication (0.5 uA) and well_multiplication_high (1.5 uA); a run with the stage-4 source junction carried by the PNP alone is pending.
+     - ``pump`` bench rows well_multiplication (0.5 uA) and well_multiplication_high (1.5 uA) at every corner; the recorded pump bench run with the stage-4 source junction carried by the PNP alone (as=1e-6, ps=0, schematic) gave 4.2 to 7.8 against 2.8 to 3.0 with the junctions (note "Stage-4 source junction carried by the PNP alone").
    * - R9
      - A divider at 0.35 um width mismatches by 0.82% at 3 sigma, above the 0.75% share.
      - medium
@@ -87,6 +87,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - medium
      - wk_ota has a seventh port, VIN.
      - startup and function rows.
+   * - S3
+     - Found in simulation of the whole circuit with the boosted clock generator: at slow_cold, VIN 0.45 V, the start-up doubler holds the rail at 1.3 to 1.5 VIN, where the LVT logic needs most of a half period for one phase; the B windows come late or not at all, the main doubler (which transfers only inside a B window) never takes over, and the output stays below 0.05 V for 200 to 300 us after power-up. The clock generator's own bench starts there, because its stand-in for the boost capacitors is lighter than the drawn pump.
+     - high
+     - Pending after three recorded attempts (the generator as built, a B pull-up gated by the request with the hold on the pull-up's state, start-up capacitors of 36 x 36 um); none lifts the rail at slow_cold. The benches that start from the settled state run at slow_cold.
+     - function, startup_settle, startup_overshoot and device_voltage at slow_cold (signoff/pending); the function bench at 0 C for ss in doc/crossings.md.
    * - D1
      - At the end of a transfer the conducting pfet has its gate on the recharged opposite node, so its VSG falls to one stage gain (0.19 V at slow_cold), where a 4 um pfet_01v8_lvt carries 13 nA, and each stage keeps about 0.15 V of its swing.
      - high
@@ -106,17 +111,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The sink takes the pump's excess continuously, mostly from VOUT through the stage-4 drain junctions, so the ripple follows the pump's whole current: 13.2 to 14.0 mV p-p over the first cut's mismatch run against the 10 mV share.
      - medium
      - The stage-4 pfet has two fingers on a shared drain with the sources outside, and the wk_pnp emitters equal that source area, so the flying node that transfers carries about two thirds of the well current.
-     - ripple and budget_ripple over the mismatch run at VIN 0.6 V; the crossing ss, 0 C, VIN 0.6 V in doc/crossings.md.
+     - ripple at every corner (7.6 to 8.9 mV p-p at VIN 0.6 V, 1 uA, 100 pF) and budget_ripple over the mismatch run (0.36% at 3 sigma against 0.42%), load bench on the extracted pump.
    * - F1
      - At tt, 0 C, VIN 0.5 V, 1 uA the output ran past 1.26 V after power-up. The hold released at 0.84 V, the OTA then wound GATE down to 0.21 V while the output rose, and with the output only 3% high it could lift GATE again at 1 to 3 mV/us.
      - high
      - The hold releases only once the tail current is established and FB is within about 30 mV of VREF, so on a slow power-up it lets go just below the target and GATE moves by 9 to 34 mV afterwards.
-     - function bench at 0 and 70 C for tt, ss and ff (doc/crossings.md); ``ota`` bench hold_release_v at every corner.
+     - function bench at 0 and 70 C for tt, ss and ff (doc/crossings.md): at tt, 0 C the output settles at 1.198 V with 0.005% overshoot; ``ota`` bench hold_release_v (1.06 to 1.10 V) at every corner.
    * - F2
      - During power-up the held sink pulled NW4 within a few mV of ground, so the stage-4 sources injected into the substrate through the PNP, and at VIN 0.45 V the output reached only 0.97 V at 400 us.
      - medium
      - The hold's replica is an LVT copy twenty sinks wide fed through 1.2 MOhm, which holds the sink at 2 to 15 nA, a tenth to a hundredth of the first cut's held current, while GATE still starts near the sink's turn-on.
-     - ``ota`` bench hold_sink_na; startup rows and function at slow_cold.
+     - ``ota`` bench hold_sink_na (1.6 to 15 nA); function bench at tt, where NW4 stays 0.2 to 0.45 V below VOUT while VOUT rises from 0.4 to 1.1 V; startup rows and function at slow_cold (pending for the clock generator's start, S3).
    * - B1
      - Found while the gate drive was planned: a boost node can only move the way its phase moves, and none of P1, P2, B1 and B2 falls after P1 rises, so a pfet boost node on B2 would stay on from the end of one P2 window to the start of the next and conduct backward at both ends of its transfer.
      - high

@@ -225,4 +225,15 @@ xnb2 B2 off2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.5 as=0.203 ad=0.203 p
 xpbn2 B2N off_bar2 rail rail sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xnbn2 B2N on2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.5 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
+* clamps on the poly ends that see only gates or a pmos drain
+* a newton step can fling such a node by kilovolts, past the point where the kit's xhigh_po
+* model turns its resistance negative, and the transient then runs away; an n+ diode keeps each
+* within a junction drop of ground, and window1_r and window2_r also need it as antenna diodes
+xdclamp_want1 VSS want1_b sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdclamp_want2 VSS want2_b sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdclamp_hold1 VSS hold1_b sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdclamp_hold2 VSS hold2_b sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdclamp_late1 VSS window1_r sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdclamp_late2 VSS window2_r sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+
 .ends wk_clkgen

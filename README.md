@@ -2,30 +2,31 @@
 
 Wattkin is a regulated charge pump for SKY130 that lifts a single photovoltaic cell (VIN 0.45 to 0.6 V) to a 1.2 V rail for the power-management unit of a duty-cycled sensor node, at up to 1 uA of load, from 0 to 70 C. A four-stage cross-coupled pump runs at full strength from a free-running 1 MHz clock, and the regulation is parallel: an OTA compares a third of VOUT with a 0.4 V reference and drives a sink NMOS that draws current out of the n-well of the last stage's PMOS devices. The p+ sources on the stage-4 flying nodes, that n-well and the substrate form a vertical PNP, so the charge taken from the flying nodes is a multiple of the sink current. The clock is never gated.
 
-This is the first cut. Every block is transistors, the whole circuit regulates at the typical corner, and the other corners are open (see Status).
+Every pump switch takes its gate from a boost node. The clock generator doubles its own supply (the rail, about 1.8 VIN) and drives four boosted lines, B1 and B2 high inside their phase and B1N and B2N their complements, so each recharge NMOS and each transfer PMOS sees close to 2 VIN of gate drive even at ss, 0 C.
 
 ## Block diagram
 
 ```
  CLK (1 MHz, VIN swing)
    |
- wk_clkgen --P1,P2--> wk_pump: 4 stages ----------------------------+--> VOUT --> load, 20..100 pF
-   |  VIN               stage 4 flying nodes X4A, X4B                |
-   |                    stage 4 n-well NW4 <-- sink NMOS (GATE)      +--> wk_divider (T2 T1 T0) --FB--> wk_ota (+)
-   |                    wk_pnp: E=X4A,X4B  B=NW4  C=VSS              |                                  |
- VIN pin ------------------------------------------------------------|--> start-up hold in wk_ota       |
-                  GATE <--- start-up hold, Miller capacitor to VOUT <------------------- OUT ---- wk_ota (-) <-- VREF 0.4 V
+ wk_clkgen --P1,P2-----------> wk_pump: 4 stages, 2.9 pF a branch ------+--> VOUT --> load, 20..100 pF
+   |  VIN   --B1,B2,B1N,B2N-->   boost nodes on every switch            |
+   |  rail 1.8 VIN               stage 4 flying nodes X4A, X4B          +--> wk_divider (T2 T1 T0) --FB--> wk_ota (+)
+   |                             stage 4 n-well NW4 <-- sink NMOS (GATE)|                                  |
+   |                             wk_pnp: E=X4A,X4B  B=NW4  C=VSS        |                                  |
+ VIN pin ---------------------------------------------------------------|--> start-up hold in wk_ota       |
+                  GATE <--- start-up hold, Miller capacitor to VOUT <-------------------- OUT ---- wk_ota (-) <-- VREF 0.4 V
 ```
 
 ## Cells and ports
 
 | Cell | Ports | Contents |
 |---|---|---|
-| wattkin | VIN VSS CLK VREF IBIAS T2 T1 T0 VOUT | top level with wire-load estimates (ip/wattkin.spice) |
-| wk_clkgen | CLK P1 P2 VIN VSS | cross-coupled NOR non-overlap generator and tapered drivers, supplied from VIN |
-| wk_pump | VIN P1 P2 GATE VOUT X4A X4B NW4 VSS | four stages with 3.5 pF MIM flying capacitors, recharge gates from the next stage, a stage-4 gate booster, and the sink NMOS |
+| wattkin | VIN VSS CLK VREF IBIAS T2 T1 T0 VOUT | top level with wire-load estimates for the lines outside the drawn pump (ip/wattkin.spice) |
+| wk_clkgen | CLK P1 P2 B1 B2 B1N B2N VIN VSS | start-up doubler on CLK, main doubler on the phases, non-overlap sequencer with B windows, phase drivers with kicked gates, B and BN drivers with charge sharing |
+| wk_pump | VIN P1 P2 B1 B2 B1N B2N GATE VOUT X4A X4B NW4 VSS | four stages with 2.91 pF MIM flying capacitors, boosted 2/0.5 um NMOS and 4/0.35 um PMOS switches, boost keepers, a stage-4 replica for the PMOS rest level (VAUX), decoupling, and the 4/2 um LVT sink; drawn (layout/wk_pump.py) |
 | wk_pnp | X4A X4B NW4 VSS | pnp_05v5 units matching the stage-4 PMOS source area; never drawn, outside LVS |
-| wk_ota | VOUT VSS INP INN OUT IBIAS VIN | PMOS-input five-transistor OTA, 3 pF Miller capacitor, start-up hold fed from VIN |
+| wk_ota | VOUT VSS INP INN OUT IBIAS VIN | PMOS-input five-transistor OTA (three 18/20 um LVT devices in series a side), 3 pF Miller capacitor, start-up hold with a release latch, fed from VIN |
 | wk_divider | VOUT FB VSS T2 T1 T0 | 12 MOhm res_xhigh_po divider, ratio 1/3 at code 4 |
 
 | Pin | Use |
@@ -37,75 +38,104 @@ This is the first cut. Every block is transistors, the whole circuit regulates a
 | T2 T1 T0 | static trim straps to VOUT or VSS; code 4 (T2 high) is the untrimmed setting |
 | VOUT | 1.2 V output |
 
-The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives -3.8% and code 7 +3.2% against code 4 (trim bench, schematic, all three corners).
+The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives -3.8% and code 7 +3.2% against code 4.
 
 ## Results
 
-Figures come from the schematic, in the run of `signoff run signoff/wattkin.toml` named below. No layout exists yet, so no figure comes from an extracted netlist, and the behavioural model is not built.
+The figures below come from `signoff sim signoff/wattkin.toml BENCH --corner CORNER` runs of this design, one bench and one corner at a time, with the same decks, corners and mismatch seeds as `signoff run`. Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step and peak benches start from a written settled state and check that it has settled; the function and startup benches start from zero. The behavioural model is not built, so no figure comes from it.
 
-All figures below are from the `signoff run signoff/wattkin.toml` that `.ci/run` made of this first cut, on the schematic, at the typical corner (tt, 27 C) unless the row says otherwise. The load bench starts from a written operating point and checks that it has settled; the function and startup benches start from zero.
+Whole circuit (limits from the specification):
 
-| Row | Condition | Limit | Figure | Met |
-|---|---|---|---|---|
-| function_tt | power-up, VIN 0.5 V, 1 uA, 100 pF | 1.14 to 1.26 V | 1.200 V | yes |
-| function | fast_hot, VIN 0.6 V | 1.14 to 1.26 V | 1.203 V | yes |
-| function | slow_cold, VIN 0.45 V | 1.14 to 1.26 V | 0.004 V | no |
-| output_noload, output_load | VIN 0.5 and 0.6 V | 1.14 to 1.26 V | 1.200 to 1.202 V | yes |
-| output_load | VIN 0.45 V | 1.14 to 1.26 V | not settled after 200 us | no |
-| efficiency | VIN 0.5 V, 1 uA | at least 18% | 24.0% | yes |
-| load_regulation | VIN 0.5 and 0.6 V | at most 30 mV/uA | 1.2 and 1.6 mV/uA | yes |
-| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 13.5 mV | yes |
-| noload_power | VIN 0.5 V | at most 15 uW | 5.04 uW | yes |
-| loadstep_settle | VIN 0.5 and 0.6 V | at most 100 us | 32 and 14 us | yes |
-| loadstep_overshoots | VIN 0.5 and 0.6 V | at most 2 | 0 | yes |
-| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 134 us | yes |
-| startup_overshoot | same | at most 10% | 0% | yes |
-| device_voltage | same | at most 1.98 V | 1.25 V | yes |
-| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 0.28% at most | yes |
-| output_load_mismatch | ten samples, VIN 0.6 V | 1.14 to 1.26 V | 1.195 to 1.205 V | yes |
-| output_noload_mismatch | ten samples each at VIN 0.45 and 0.6 V | 1.14 to 1.26 V | 1.196 to 1.206 V | yes |
-| budget_divider | same samples | plus or minus 0.75%, 3 sigma | 0.59% | yes |
-| budget_offset | ten samples, VIN 0.6 V | plus or minus 2.0%, 3 sigma | samples from -0.16 to +0.11%; the VIN 0.45 V samples are not settled under load | no |
-| model_agreement, budget_loop_gain | | 15 mV, 1.0% | no model yet | no |
-| stretch_peak_efficiency | VIN 0.5 V, 1.5 uA | 40% (stretch) | 34.2% | no |
+| Row | Condition | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| function, function_tt | power-up, 1 uA, 100 pF, corner VIN | 1.14 to 1.26 V | 1.198 V | 0.00002 V, does not start | 1.199 V |
+| output_noload | VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.198 V | 1.201 V | 1.199 V |
+| output_load | VIN 0.45, 0.5, 0.6 V, 1 uA | 1.14 to 1.26 V | 1.198 V | 1.197 to 1.198 V | 1.198 V at 0.5 and 0.6 V; still recovering at 0.45 V |
+| efficiency | VIN 0.5 V, 1 uA | at least 18% | 22.7% | 20.8% | 21.5% |
+| load_regulation | 0 to 1 uA | at most 30 mV/uA | 0.10 to 0.40 | 2.47 to 3.15 | 0.52 and 0.88; none at 0.45 V |
+| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.4 mV | 8.9 mV | 7.6 mV |
+| noload_power | VIN 0.5 V | at most 15 uW | 5.30 uW | (5.81 uW) | (5.60 uW) |
+| loadstep_settle | 0 to 1 uA | at most 100 us | 0 to 44 us | 0 to 27 us | 16 and 40 us; none at 0.45 V |
+| loadstep_overshoots | 0 to 1 uA | at most 2 | 0 | 0 | 0; none at 0.45 V |
+| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 136 us | not settled at 220 us | 136 us |
+| startup_overshoot | same | at most 10% | 0.03% | no figure | 0.02% |
+| device_voltage | same | at most 1.98 V | 1.53 V | no figure | 1.48 V |
+| device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.65 V |
+| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 2.2 to 2.6% | 2.8 to 3.7% | 1.8 to 2.2% |
+| model_agreement, budget_loop_gain | VIN 0.5 V | 15 mV, 1.0% | no model | no model | no model |
+| stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | below 0.002 V | no figure | below 0.002 V |
+| stretch_peak_efficiency | VIN 0.5 V, 1.5 uA | 40% (stretch) | not settled | | |
 
-Block benches, same run:
+Mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V:
+
+| Row | Limit | Figure |
+|---|---|---|
+| output_noload_mismatch | 1.14 to 1.26 V | 1.195 to 1.204 V |
+| output_load_mismatch | 1.14 to 1.26 V | 1.195 to 1.205 V |
+| budget_divider | within 0.75%, 3 sigma | -0.32 to +0.41% |
+| budget_offset | within 2.0%, 3 sigma | -0.36 to +0.50% |
+| budget_load_regulation | at most 0.83%, 3 sigma | 0.08% |
+| budget_ripple | at most 0.42%, 3 sigma | 0.36% (VIN 0.6 V) |
+
+Blocks (the pump extracted, the others schematic):
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| clkgen_dead_time | at least 5 ns | 23.1 ns | phases do not cross VIN/2 | 6.2 ns |
-| clkgen_power (VIN 0.5 V) | at most 0.5 uW | 0.37 uW | | |
-| pump_open (VIN 0.45 V, 1.2 uA, sink off) | at least 1.30 V | 1.305 V | no output | 1.202 V |
-| pump_capacity (VIN 0.5 V, 1.2 V) | at most 2.1 uA | 1.67 uA | 1.02 uA | 1.61 uA |
-| well_multiplication (0.5 uA) | at least 1.5 | 1.62 | 1.49 | 2.28 |
-| well_multiplication_high (1.5 uA) | at least 1.5 | 1.71 | 1.71 | 2.07 |
-| ota_gain | at least 50 dB | 50.6 dB | 52.0 dB | 43.2 dB |
-| ota_tail_headroom (VOUT 1.14 V) | at least 0.1 V | 0.23 V | 0.12 V | 0.35 V |
-| sink_strength (gate 0.8 V) | at least 2.7 uA | 6.8 uA | 5.3 uA | 8.6 uA |
+| pump_open (VIN 0.45 V, 1.2 uA, sink off) | at least 1.30 V | 1.421 V | 1.472 V | 1.313 V |
+| pump_capacity (VIN 0.5 V, 1.2 V) | at most 2.1 uA | 1.881 uA | 2.094 uA | 1.661 uA |
+| pump_backward | at most 0.05 uA | 0.0002 uA | 0.00004 uA | 0.007 uA |
+| pump_rest_level | at least 0.1 V | 0.194 V | 0.181 V | 0.195 V |
+| pump_nmos_off | at most 0.05 V | 0.023 V | 0.041 V | 0.009 V |
+| pump_pmos_off | at least 0.1 V | 0.157 V | 0.142 V | 0.163 V |
+| well_multiplication (0.5 uA) | at least 1.5 | 2.77 | 2.79 | 2.69 |
+| well_multiplication_high (1.5 uA) | at least 1.5 | 2.88 | 2.74 | 2.87 |
+| loss_line (VIN 0.5 V) | at most 0.85 uW | 0.79 uW | | |
+| clkgen_boost_swing | at least 1.8 VIN | 1.93 | 1.91 | 1.85 |
+| clkgen_boost_margin | at least 5 ns | 17.8 ns | 15.0 ns | 9.6 ns |
+| clkgen_dead_time | at least 5 ns | 15.4 ns | 36.8 ns | 9.0 ns |
+| clkgen_device_voltage | at most 1.98 V | 0.99 V | 0.94 V | 1.15 V |
+| clkgen_power (VIN 0.5 V) | at most 0.5 uW | 0.487 uW | | |
+| ota_gain | at least 50 dB | 53.1 dB | 53.3 dB | 51.9 dB |
+| ota_supply | at most 100 nA | 93.5 nA | 91.1 nA | 95.8 nA |
+| ota_tail_headroom (VOUT 1.14 V) | at least 0.1 V | 0.236 V | 0.131 V | 0.364 V |
+| sink_strength (gate 0.8 V) | at least 2.7 uA | 29.8 uA | 26.4 uA | 32.7 uA |
+| trim_code4 | within 0.1% | 0.022% | 0.022% | 0.022% |
 | trim steps | 0.8 to 1.2% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% |
+
+The drawn pump core (signoff/wk_pump.toml) has zero DRC errors and matches LVS (66 devices, 13 ports). Its row pump_headroom gives 1.305 to 1.421 V against 1.26 V at its three corners on the extracted netlist with the schematic PNP; signoff does not count that as an extracted figure while the PNP has no layout, which it never will, so the row stands on signoff/pending with a reason that starts with "tool:". doc/wk_pump_layout.png shows the core.
+
+The crossings of process, passives, supply and temperature are in doc/crossings.md.
 
 ## Status
 
-The whole circuit regulates at the typical corner and at fast_hot. The slow corner does not start: at ss, 0 C and VIN 0.45 V the clock generator's nfet drivers cannot swing the 14 pF of flying capacitance on each phase, and the pump's recharge switches are short of gate drive there too. At VIN 0.45 V the pump's capacity at 1.2 V (1.30 uA at tt) hardly exceeds the 1.2 uA that load and regulator draw, so the loaded rows at 0.45 V are still recovering at the end of their run. The OTA misses 50 dB at fast_hot. The model, the drawn pump core, the crossings and three of the planted faults are not built. Each open item is a line of `signoff/pending` with its figure, and `make test` prints that list; the notes in doc/notes give the cause of each design failure met so far.
+Every block row is met at tt, slow_cold and fast_hot, the whole circuit regulates from power-up at tt and fast_hot and at the 0 and 70 C crossings of tt, ss (70 C) and ff, and the mismatch run meets its rows and budgets. Open, each with its figure in `signoff/pending`:
 
-Two faults are planted and caught by `signoff run`: the stage-4 n-well tied to VOUT as in an ordinary stage (the sink then takes its current straight from the output, and well_multiplication_high fails), and the T1 and T0 trim segments exchanged (trim_step_min fails).
+- At slow_cold the whole circuit does not start from power-up: the clock generator's rail stays at 1.3 to 1.5 VIN, where its B windows come late or not at all. Three attempts are recorded; the clock generator bench, whose boost stand-in is lighter than the drawn pump, does not show it.
+- At slow_cold the startup bench (20 pF) starts but dips to 1.08 V when the hold releases and has not settled at 220 us.
+- At fast_hot, VIN 0.45 V, the loaded output recovers from the load step at about 0.5 mV/us because the pump's capacity there is 1.34 uA against the 1.2 uA drawn, so the loaded rows have no settled figure.
+- pump_capacity misses by 0.2% at the crossing ff, cap high, 70 C.
+- The behavioural model, efficiency map and datasheet are not built, and neither are the model rows and the model's planted fault.
+
+Four faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
 
 ## Use
 
 Two commands on a fresh machine:
 
     make sim     # the function bench at the typical corner, prints VOUT
-    make test    # the measurement tests, then signoff run on every configuration, then the pending list
+    make test    # the measurement tests, the layout, then signoff run on every configuration, then the pending list
 
-The project needs `signoff`, the machine's sign-off command, with ngspice and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+The project needs `signoff`, the machine's sign-off command, with ngspice, the sky130A kit under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make gds` writes build/gds/wk_pump.gds, `make layout-png` redraws doc/wk_pump_layout.png, and `make crossings` runs the crossings outside CI (doc/crossings.md).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level |
+| layout/ | the klayout.db script of the drawn pump core and the script of its picture |
 | benches/ | ngspice decks, the shared harness (cell source impedance, clock, reference, bias sink, load) and the settled operating point |
 | wkmeas/ | per-period averaging, settling, overshoot counting, ripple, efficiency and device stress, run after each whole-circuit deck |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossings/ | the crossings configuration and its runner, outside CI |
 | tests/ | tests of wkmeas, their cases, and the planted faults |
-| doc/ | the design review table and the notes on design failures |
+| doc/ | the design review table, the crossings, the layout picture and the notes on design failures |

@@ -1,0 +1,52 @@
+# Crossings
+
+The CI corners pair the transistor corner with the usual sense of the passives and a fixed VIN. The crossings below break those pairings. They were run once with `make crossings` (crossings/run.sh on crossings/crossings.toml, four jobs), outside CI; each run's folder and log is under build/crossings. The pump is the extracted layout with the schematic PNP beside it, and every other block is its schematic, as in signoff/wattkin.toml.
+
+| Crossing | Process | Passives | Temperature | VIN |
+|---|---|---|---|---|
+| ss_caplow_cold | ss | res and cap low | 0 C | 0.45 V |
+| ff_caphigh_hot | ff | res and cap high | 70 C | 0.5 V |
+| ff_hot_low_vin | ff | res and cap low | 70 C | 0.45 V |
+| ss_cold_high_vin | ss | res and cap high | 0 C | 0.6 V |
+
+## Block benches
+
+| Row | Limit | ss_caplow_cold | ff_caphigh_hot | ff_hot_low_vin | ss_cold_high_vin |
+|---|---|---|---|---|---|
+| pump_open (VIN 0.45 V, 1.2 uA) | at least 1.30 V | 1.305 V | 1.507 V | 1.313 V | 1.472 V |
+| pump_capacity (VIN 0.5 V, 1.2 V) | at most 2.1 uA | 1.659 uA | **2.104 uA** | 1.661 uA | 2.094 uA |
+| pump_backward | at most 0.05 uA | 0.00004 uA | 0.0059 uA | 0.0070 uA | 0.00004 uA |
+| pump_rest_level | at least 0.1 V | 0.227 V | 0.157 V | 0.195 V | 0.181 V |
+| pump_nmos_off | at most 0.05 V | 0.045 V | 0.008 V | 0.009 V | 0.041 V |
+| pump_pmos_off | at least 0.1 V | 0.187 V | 0.132 V | 0.163 V | 0.142 V |
+| well_multiplication (0.5 uA) | at least 1.5 | 3.22 | 2.27 | 2.63 | 2.92 |
+| well_multiplication_high (1.5 uA) | at least 1.5 | 2.96 | 2.46 | 2.79 | 2.97 |
+| clkgen_boost_swing | at least 1.8 VIN | 1.897 | 1.863 | 1.835 | 1.926 |
+| clkgen_boost_margin | at least 5 ns | 13.94 ns | 17.87 ns | 13.97 ns | 15.12 ns |
+| clkgen_dead_time | at least 5 ns | 31.44 ns | 14.89 ns | 13.62 ns | 16.09 ns |
+| clkgen_device_voltage | at most 1.98 V | 0.94 V | 0.96 V | 0.88 V | 1.21 V |
+| clock generator start | | 22.5 us | 13.1 us | 21.1 us | 13.1 us |
+| ota_gain | at least 50 dB | 53.3 dB | 51.9 dB | 51.9 dB | 53.3 dB |
+| ota_supply | at most 100 nA | 91.0 nA | 95.9 nA | 95.8 nA | 91.1 nA |
+| ota_tail_headroom | at least 0.1 V | 0.131 V | 0.364 V | 0.364 V | 0.131 V |
+| sink_strength (gate 0.8 V) | at least 2.7 uA | 26.4 uA | 32.7 uA | 32.7 uA | 26.4 uA |
+| trim_code4 | within 0.1% | 0.023% | 0.021% | 0.022% | 0.022% |
+| trim steps | 0.8 to 1.2% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% |
+
+pump_capacity misses by 0.2% at ff_caphigh_hot. The flying capacitance was sized into a window between this row and pump_open at fast_hot with cap low, which holds with 1% to spare, so the miss is listed in signoff/pending rather than mended by a smaller capacitor.
+
+The clock generator's power and the loss line are budgeted at tt and VIN 0.5 V only. At the crossings they come to 0.37 to 1.42 uW (clock generator) and 0.65 to 1.70 uW (loss line), and they are not judged there.
+
+## Function bench at 0 and 70 C
+
+Power-up from VIN alone into 100 pF at 1 uA, at the corner's VIN (tt 0.5 V, ss 0.45 V, ff 0.6 V).
+
+| Process | 0 C | 70 C |
+|---|---|---|
+| tt | 1.198 V, settled in 127 us (tt_cold) | 1.199 V, settled in 153 us, overshoot 2.6% (tt_hot) |
+| ss | 0.00002 V, does not start (slow_cold) | 1.199 V, settled in 172 us (ss_hot) |
+| ff | 1.198 V, settled in 97 us (ff_cold) | 1.199 V, settled in 119 us (fast_hot) |
+
+The typical process cold, which the CI corners never run, starts and regulates, and so does the F1 case of the review (tt, 0 C, VIN 0.5 V, 1 uA), with no run past 1.26 V. ss at 0 C does not start. That is the clock generator's start-up at a 1.3 to 1.5 VIN rail (the note "The whole circuit does not start at slow_cold: three attempts"), and it stays on signoff/pending under function at slow_cold.
+
+The stretch case at VIN 0.40 V and 0.5 uA, which the function bench also runs, does not start at any of the six (0.00002 to 0.0017 V at the end of the run).

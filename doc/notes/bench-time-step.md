@@ -1,0 +1,18 @@
+# Time step and tolerances of the whole-circuit benches
+
+The clock generator's edges take almost all of the cpu time of a whole-circuit run (about 1.1 s
+a simulated microsecond at reltol 1e-3, one thread). Two ways to go faster were tried and dropped:
+
+| change | cpu | result |
+|---|---|---|
+| maximum step 10 ns in place of 5 ns | -16% | function bench at fast_hot from power-up: at 85 us the rail ran away to 12.8 V and the output fell to zero; with 5 ns the same deck regulates at 1.20 V |
+| trtol 30 in place of 7 | -29% | load bench at tt, VIN 0.6 V: the pump stopped after the load step and the output fell to zero; with the default the same deck gives 1.197 V and 8.4 mV p-p |
+
+Both are numerical failures, not circuit ones: the same decks at the default settings run
+through. The 10 ns run shows the signature of the flung poly ends of the note "Newton steps that
+fling a poly resistor's end" (a rail at 12.8 V); the trtol run was not dumped. With the clamp
+diodes in the clock generator the fast_hot function deck at 10 ns steps runs through 200 us and
+settles at 1.198 V, but that is one deck, so the benches keep the 5 ns step and the default trtol,
+and the run times were cut instead: the load bench runs 240 us (load step at 100 us), the reference step 170 us (step at
+100 us), the function bench 300 us and the startup bench 220 us, in place of 300, 220, 400 and
+300 us.
