@@ -116,6 +116,8 @@ Every block row is met at tt, slow_cold and fast_hot, the whole circuit regulate
 - pump_capacity misses by 0.2% at the crossing ff, cap high, 70 C.
 - The behavioural model, efficiency map and datasheet are not built, and neither are the model rows and the model's planted fault.
 
+`.ci/run` on a clean clone of this design ran in 1443 s on 8 cores: both configurations end SIGNOFF OPEN (everything that failed stands in `signoff/pending`), and the whole-circuit figures of its `signoff run` match the tables above.
+
 Four faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
 
 ## Use
