@@ -22,7 +22,7 @@ set num_threads=1
 * 10 ns ran away at fast_hot (rail at 12 V after 85 us), so the step stays at 5 ns. nodedamping
 * keeps newton steps from flinging the clock generator's poly ends
 option reltol=1e-3 nodedamping=1
-tran 5n 220u uic
+tran 5n 300u uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vout)
@@ -31,7 +31,7 @@ wrdata stress.txt v(vout) v(vin_pin) v(xdut.b1) v(xdut.b1n) v(xdut.b2) v(xdut.b2
 shell cp $ROOT/benches/startup_pairs.txt pairs.txt
 echo "period 1e-6" > schedule.txt
 echo "step 0" >> schedule.txt
-echo "stop 220e-6" >> schedule.txt
+echo "stop 300e-6" >> schedule.txt
 echo "window 10e-6" >> schedule.txt
 .endc
 .end

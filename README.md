@@ -57,9 +57,9 @@ Whole circuit (limits from the specification):
 | noload_power | VIN 0.5 V | at most 15 uW | 5.30 uW | (5.81 uW) | (5.60 uW) |
 | loadstep_settle | 0 to 1 uA | at most 100 us | 0 to 44 us | 0 to 27 us | 16 and 40 us; none at 0.45 V |
 | loadstep_overshoots | 0 to 1 uA | at most 2 | 0 | 0 | 0; none at 0.45 V |
-| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 136 us | not settled at 220 us | 136 us |
-| startup_overshoot | same | at most 10% | 0.03% | no figure | 0.02% |
-| device_voltage | same | at most 1.98 V | 1.53 V | no figure | 1.48 V |
+| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 138 us | 185 us | 138 us |
+| startup_overshoot | same | at most 10% | 0.003% | 2.1% | 0.001% |
+| device_voltage | same | at most 1.98 V | 1.53 V | 1.52 V | 1.48 V |
 | device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.65 V |
 | stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 2.2 to 2.6% | 2.8 to 3.7% | 1.8 to 2.2% |
 | model_agreement, budget_loop_gain | VIN 0.5 V | 15 mV, 1.0% | no model | no model | no model |
@@ -111,12 +111,10 @@ The crossings of process, passives, supply and temperature are in doc/crossings.
 Every block row is met at tt, slow_cold and fast_hot, the whole circuit regulates from power-up at tt and fast_hot and at the 0 and 70 C crossings of tt, ss (70 C) and ff, and the mismatch run meets its rows and budgets. Open, each with its figure in `signoff/pending`:
 
 - At slow_cold the whole circuit does not start from power-up: the clock generator's rail stays at 1.3 to 1.5 VIN, where its B windows come late or not at all. Three attempts are recorded; the clock generator bench, whose boost stand-in is lighter than the drawn pump, does not show it.
-- At slow_cold the startup bench (20 pF) starts but dips to 1.08 V when the hold releases and has not settled at 220 us.
+- At slow_cold the startup bench (20 pF) starts but dips to 1.08 V when the hold releases and settles in 185 us against 150 us.
 - At fast_hot, VIN 0.45 V, the loaded output recovers from the load step at about 0.5 mV/us because the pump's capacity there is 1.34 uA against the 1.2 uA drawn, so the loaded rows have no settled figure.
 - pump_capacity misses by 0.2% at the crossing ff, cap high, 70 C.
 - The behavioural model, efficiency map and datasheet are not built, and neither are the model rows and the model's planted fault.
-
-`.ci/run` on a clean clone of this design ran in 1443 s on 8 cores: both configurations end SIGNOFF OPEN (everything that failed stands in `signoff/pending`), and the whole-circuit figures of its `signoff run` match the tables above.
 
 Four faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
 

@@ -14,5 +14,5 @@ fling a poly resistor's end" (a rail at 12.8 V); the trtol run was not dumped. W
 diodes in the clock generator the fast_hot function deck at 10 ns steps runs through 200 us and
 settles at 1.198 V, but that is one deck, so the benches keep the 5 ns step and the default trtol,
 and the run times were cut instead: the load bench runs 240 us (load step at 100 us), the reference step 170 us (step at
-100 us), the function bench 300 us and the startup bench 220 us, in place of 300, 220, 400 and
+100 us) and the function bench 300 us, in place of 300, 220 and 400 us; the startup bench keeps
 300 us.

@@ -20,7 +20,13 @@ well multiplies by about 2.7, and the recovery runs at about 50 nA. The capacity
 a window: at slow_cold with cap high, VIN 0.5 V, the same pump gives 2.094 uA against its
 2.1 uA limit (note "Pump capacity window with boosted switches").
 
-**Status.** No change was tried yet. The rows output_load, load_regulation, loadstep_settle and
+A run of the same deck to 280 us (`signoff sim signoff/wattkin.toml load --corner fast_hot
+--at vdd=0.45` with the stop moved, not kept) shows the output passing 1.2 V at 260 us and still
+rising, 1.2023 V at 270 us and 1.71 mV between the last two groups of 10 periods, so a longer run
+alone gives no settled figure within a CI run: the recovery is a slow loop mode with a time
+constant of about 40 us, not only a shortage of charge.
+
+**Status.** No change to the circuit was tried yet. The rows output_load, load_regulation, loadstep_settle and
 loadstep_overshoots at fast_hot, VIN 0.45 V stand on signoff/pending. The levers are a lower
 floor for the sink's current at ff, 70 C (a lower OTA output swing or a higher-threshold sink),
 and less standing current in the divider at res low, both of which leave the capacity window as
