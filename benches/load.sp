@@ -14,9 +14,7 @@ set num_threads=1
 save v(vout) v(xdut.fb) v(vref_pin) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
 * the loop's own nodes, for the notes; the measurement does not read them
 save v(xdut.gate) v(xdut.nw4) v(xdut.xclkgen.rail)
-* the clock generator's edges dominate the cpu time; 1e-3 moved vout by 0.2 mV at tt. Steps of
-* 10 ns ran away at fast_hot (rail at 12 V after 85 us), so the step stays at 5 ns. nodedamping
-* keeps newton steps from flinging the clock generator's poly ends
+* reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns
 option reltol=1e-3 nodedamping=1
 tran 5n 240u
 set wr_singlescale

@@ -12,9 +12,7 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
-* the clock generator's edges dominate the cpu time; 1e-3 moved vout by 0.2 mV at tt. Steps of
-* 10 ns ran away at fast_hot (rail at 12 V after 85 us), so the step stays at 5 ns. nodedamping
-* keeps newton steps from flinging the clock generator's poly ends
+* reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns
 option reltol=1e-3 nodedamping=1
 tran 5n 150u
 set wr_singlescale

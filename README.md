@@ -38,7 +38,7 @@ Every pump switch takes its gate from a boost node. The clock generator doubles 
 | T2 T1 T0 | static trim straps to VOUT or VSS; code 4 (T2 high) is the untrimmed setting |
 | VOUT | 1.2 V output |
 
-The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives -3.8% and code 7 +3.2% against code 4.
+The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives -3.8% and code 7 +3.2% against code 4 (trim bench, schematic, tt, slow_cold and fast_hot).
 
 ## Results
 
@@ -102,7 +102,7 @@ Blocks (the pump extracted, the others schematic):
 | trim_code4 | within 0.1% | 0.022% | 0.022% | 0.022% |
 | trim steps | 0.8 to 1.2% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% |
 
-The drawn pump core (signoff/wk_pump.toml) has zero DRC errors and matches LVS (66 devices, 13 ports). Its row pump_headroom gives 1.305 to 1.421 V against 1.26 V at its three corners on the extracted netlist with the schematic PNP; signoff does not count that as an extracted figure while the PNP has no layout, which it never will, so the row stands on signoff/pending with a reason that starts with "tool:". doc/wk_pump_layout.png shows the core.
+In the `signoff run signoff/wk_pump.toml` of `.ci/run`, the drawn pump core has zero DRC errors and matches LVS (66 devices and 13 ports). Its row pump_headroom gives 1.305 to 1.421 V against 1.26 V at its three corners on the extracted netlist with the schematic PNP; signoff does not count that as an extracted figure while the PNP has no layout, which it never will, so the row stands on signoff/pending with a reason that starts with "tool:". doc/wk_pump_layout.png shows the core.
 
 The crossings of process, passives, supply and temperature are in doc/crossings.md.
 

@@ -26,3 +26,10 @@ The decoupling on the stage outputs (note "Pump stage outputs move while their s
 The stage 1 to 3 pfets went to 4 um and their boost capacitors to 200 fF (coupling ratio about 0.9), which lifts the end-of-transfer VSG to 0.52 V at slow_cold and 0.55 V at ss with cap low. The flying capacitors went to 2.91 pF to centre the window. Every CI row and both crossings now hold. pump_capacity stays 0.1% below 2.1 uA at ff with cap high and 0.4% below at slow_cold, and pump_open stays 2.6 mV above 1.30 V at ss with cap low. The stage-4 pfet stays at 4 um because 6 um moved pump_open at ss with cap low by less than 1 mV in an exploration run.
 
 The size of the flying capacitors cannot move by more than about 0.3% either way, and the extracted parasitics of the drawn core will move the window. The wire-load estimate of 20 fF on each flying node costs about 0.4% of the capacity ratio against none.
+
+## Crossings
+
+At the crossing ff, cap high, 70 C, VIN 0.5 V (`make crossings`, extracted pump) the capacity is
+2.104 uA against the 2.1 uA limit, 0.2% over. pump_open at fast_hot with cap low has 1% to spare
+(1.313 V against 1.30 V), so a smaller flying capacitor would move the miss to the other end of
+the window; it is listed on signoff/pending under crossings.
