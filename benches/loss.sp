@@ -15,10 +15,18 @@ cwire_b2 b2 0 30f
 cwire_b1n b1n 0 30f
 cwire_b2n b2n 0 30f
 
-* settled stage levels, and the clock generator's rail near its settled level; with the rail
-* left free the operating point puts it below ground
+* stage levels of the settled pump, and the clock generator in its dead time with its rail near
+* the settled 1.9 VIN: left free, the operating point finds a false state with the rail below
+* ground and the cell pulled to 0.05 V; every node beside a poly resistor is pinned (see settled.ic)
 .ic v(xpump.v1)={vdd + (1.2 - vdd) / 4} v(xpump.v2)={vdd + (1.2 - vdd) / 2} v(xpump.v3)={vdd + 3 * (1.2 - vdd) / 4}
-+ v(xclkgen.rail)={1.8 * vdd}
++ v(xclkgen.rail)={1.9 * vdd}
++ v(p1)=0 v(p2)=0 v(xclkgen.up_gate1)={vdd} v(xclkgen.up_gate2)={vdd}
++ v(xclkgen.want1)=0 v(xclkgen.want2)=0 v(xclkgen.want1_b)=0 v(xclkgen.want2_b)=0
++ v(xclkgen.hold1)={1.9 * vdd} v(xclkgen.hold2)={1.9 * vdd}
++ v(xclkgen.hold1_b)={1.9 * vdd} v(xclkgen.hold2_b)={1.9 * vdd}
++ v(xclkgen.window1)=0 v(xclkgen.window2)=0 v(xclkgen.window1_b)=0 v(xclkgen.window2_b)=0
++ v(xclkgen.window1_r)=0 v(xclkgen.window2_r)=0
++ v(b1)=0 v(b2)=0 v(b1n)={1.9 * vdd} v(b2n)={1.9 * vdd}
 
 .control
 set num_threads=1

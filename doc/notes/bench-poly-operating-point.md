@@ -13,11 +13,13 @@ a large enough voltage across it, so gmin stepping can settle on a root that no 
 there the transient ran away: rail, phases and B lines at -0.8 V, a final pmos and nmos on
 together.
 
-**Fix.** The node is one of the six poly ends that the clamp diodes of wk_clkgen now hold within
-a junction drop of ground (note "Newton steps that fling a poly resistor's end"), so the root at
--9.5e8 V no longer exists. With the diodes and only the rail given in the settled state, sample 1
-at tt, VIN 0.45 V holds the cell at 0.441 V and draws 8.5 uA over the first 30 us, and the loss
-bench at tt gives 0.789 uW. Pinning every clock-generator node beside a poly in the benches'
-initial state was tried first and also worked; it was dropped once the diodes made it
-unnecessary. The benches that start from power-up (function, startup) use uic and never solve an
-operating point.
+**Fix.** benches/settled.ic and the loss bench pin the clock generator to its dead time for the
+operating point: both phases, requests, windows and B lines low, both final pmos gates at VIN,
+both hold nodes and every other node beside a poly resistor at a defined level, the rail near its
+settled value. With that, sample 1 at tt, VIN 0.45 V holds the cell at 0.441 V and draws 8.3 uA
+over the first 20 us. The clamp diodes later added to wk_clkgen (note "Newton steps that fling a
+poly resistor's end") do not make the pins redundant: a CI run with only the rail given in the
+settled state lost 4 of the 20 mismatch samples to an overflow in the poly model's expression
+("2.32634e+191, 2 out of range for ^" at tt, VIN 0.45 V, sample 2) and four reference-step runs
+to an unsettled start, so the pins stay. The benches that start from power-up (function, startup)
+use uic and never solve an operating point.
