@@ -92,6 +92,16 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - high
      - Pending after three recorded attempts (the generator as built, a B pull-up gated by the request with the hold on the pull-up's state, start-up capacitors of 36 x 36 um); none lifts the rail at slow_cold. The benches that start from the settled state run at slow_cold.
      - function, startup_settle, startup_overshoot and device_voltage at slow_cold (signoff/pending); the function bench at 0 C for ss in doc/crossings.md.
+   * - S4
+     - Found in the startup bench at slow_cold (20 pF): the OTA's mirror gates are charged only after the hold releases, so for about 30 us the OTA can raise GATE but not lower it, and the output dips from 1.20 to 1.08 V and settles in 185 us against 150 us.
+     - medium
+     - Mirror devices 0.75/10 in place of 1.5/20 (half the gate at the same W/L) and a 2.2 pF Miller capacitor; eleven variants recorded in the note "Output dip at the hold release, slow_cold startup".
+     - startup_settle and startup_overshoot at every corner; ota_gain and the ``ota`` bench release rows; stability (refstep).
+   * - S5
+     - Found in the load bench at fast_hot, VIN 0.45 V: the pump's capacity at 1.2 V (about 1.34 uA) leaves about 0.13 uA over the load and the regulator, so after the load step the output recovers with the pump's own time constant and is still moving at the end of the run.
+     - medium
+     - Pending after nine recorded variants (note "Slow recovery from the load step at fast_hot, VIN 0.45 V"); the one that settles halves the divider current and brings back the slow startup tail of S4.
+     - output_load, load_regulation, loadstep_settle and loadstep_overshoots at fast_hot, VIN 0.45 V (signoff/pending).
    * - D1
      - At the end of a transfer the conducting pfet has its gate on the recharged opposite node, so its VSG falls to one stage gain (0.19 V at slow_cold), where a 4 um pfet_01v8_lvt carries 13 nA, and each stage keeps about 0.15 V of its swing.
      - high

@@ -19,28 +19,28 @@ xinn2 inn1 INN inn2 VOUT sky130_fd_pr__pfet_01v8_lvt w=18 l=20 as=5.22 ad=5.22 p
 xinn3 inn2 INN TAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
 
 * mirror load
-* six 1.5/20 in series a side: the long stack sets most of the output resistance. 2.5 um
-* devices were slow to follow the inp side after the release, and 1 um devices sit so high
-* that the inp side starves near the release point
-xdiode1 MIRROR MIRROR diode1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xdiode2 diode1 MIRROR diode2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xdiode3 diode2 MIRROR diode3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xdiode4 diode3 MIRROR diode4 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xdiode5 diode4 MIRROR diode5 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xdiode6 diode5 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xload1 OUT MIRROR load1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xload2 load1 MIRROR load2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xload3 load2 MIRROR load3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xload4 load3 MIRROR load4 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xload5 load4 MIRROR load5 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xload6 load5 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* six 0.75/10 in series a side: the inp side only starts to charge the mirror gates near the
+* release, and with 1.5/20 devices they took 30 us at slow_cold, in which the ota could lift
+* gate but not lower it. 1/20 devices sit so high that the inp side starves near the release.
+xdiode1 MIRROR MIRROR diode1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xdiode2 diode1 MIRROR diode2 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xdiode3 diode2 MIRROR diode3 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xdiode4 diode3 MIRROR diode4 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xdiode5 diode4 MIRROR diode5 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xdiode6 diode5 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xload1 OUT MIRROR load1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xload2 load1 MIRROR load2 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xload3 load2 MIRROR load3 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xload4 load3 MIRROR load4 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xload5 load4 MIRROR load5 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xload6 load5 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
 
 * miller capacitor
-* 38.7 x 38.7 um, 3 pf: the closed loop settles with 3 c / gm, and 12 pf let the power-up
-* crawl for over 150 us after the release; a 1% reference step still shows under 1% overshoot
-xmiller OUT VOUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-* wire-load estimate: 1500 um2 bottom plate of the miller capacitor to substrate
-cbottom VOUT VSS 50f
+* 33.2 x 33.2 um, 2.2 pf: the closed loop settles with 3 c / gm. 3 pf left the power-up at
+* slow_cold creeping back from the release dip, and 1.5 pf overshot by 9% at vin 0.6 v.
+xmiller OUT VOUT sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
+* wire-load estimate: 1100 um2 bottom plate of the miller capacitor to substrate
+cbottom VOUT VSS 37f
 
 * release sense
 * a third branch of the tail with its gate on vref. it outruns the keeper only once the tail

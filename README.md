@@ -26,7 +26,7 @@ Every pump switch takes its gate from a boost node. The clock generator doubles 
 | wk_clkgen | CLK P1 P2 B1 B2 B1N B2N VIN VSS | start-up doubler on CLK, main doubler on the phases, non-overlap sequencer with B windows, phase drivers with kicked gates, B and BN drivers with charge sharing |
 | wk_pump | VIN P1 P2 B1 B2 B1N B2N GATE VOUT X4A X4B NW4 VSS | four stages with 2.91 pF MIM flying capacitors, boosted 2/0.5 um NMOS and 4/0.35 um PMOS switches, boost keepers, a stage-4 replica for the PMOS rest level (VAUX), decoupling, and the 4/2 um LVT sink; drawn (layout/wk_pump.py) |
 | wk_pnp | X4A X4B NW4 VSS | pnp_05v5 units matching the stage-4 PMOS source area; never drawn, outside LVS |
-| wk_ota | VOUT VSS INP INN OUT IBIAS VIN | PMOS-input five-transistor OTA (three 18/20 um LVT devices in series a side), 3 pF Miller capacitor, start-up hold with a release latch, fed from VIN |
+| wk_ota | VOUT VSS INP INN OUT IBIAS VIN | PMOS-input five-transistor OTA (three 18/20 um LVT devices in series a side, six 0.75/10 um mirror devices), 2.2 pF Miller capacitor, start-up hold with a release latch, fed from VIN |
 | wk_divider | VOUT FB VSS T2 T1 T0 | 12 MOhm res_xhigh_po divider, ratio 1/3 at code 4 |
 
 | Pin | Use |

@@ -15,8 +15,10 @@ moving 3.7 mV between the last two groups of 10 periods. No loaded figure is pri
 
 **Cause.** The pump's capacity at 1.2 V at this corner is 1.34 uA (pump bench, extracted), and the
 load, the divider (118 nA at res low) and the OTA (96 nA) take 1.21 uA, so at most 0.13 uA is left
-to recharge the 100 pF. GATE settles at 0.23 V, where the LVT sink still draws current that the
-well multiplies by about 2.7, and the recovery runs at about 50 nA. The capacity itself is held in
+to recharge the 100 pF. GATE settles at 0.23 V. A DC run of the OTA alone at fast_hot with the
+sink copy at 0.8 V gives 7 nA in the sink at GATE 0.22 V, so the sink's floor is not the limit,
+and the recovery runs at about 50 nA, with the pump's output resistance (about 0.8 MOhm) on the
+100 pF as its time constant. The capacity itself is held in
 a window: at slow_cold with cap high, VIN 0.5 V, the same pump gives 2.094 uA against its
 2.1 uA limit (note "Pump capacity window with boosted switches").
 
@@ -26,8 +28,31 @@ rising, 1.2023 V at 270 us and 1.71 mV between the last two groups of 10 periods
 alone gives no settled figure within a CI run: the recovery is a slow loop mode with a time
 constant of about 40 us, not only a shortage of charge.
 
-**Status.** No change to the circuit was tried yet. The rows output_load, load_regulation, loadstep_settle and
-loadstep_overshoots at fast_hot, VIN 0.45 V stand on signoff/pending. The levers are a lower
-floor for the sink's current at ff, 70 C (a lower OTA output swing or a higher-threshold sink),
-and less standing current in the divider at res low, both of which leave the capacity window as
-it is.
+**Attempts.** Each row is the load bench at fast_hot, VIN 0.45 V (`signoff sim
+signoff/wattkin.toml load --corner fast_hot --at vdd=0.45 --samples 0`, extracted pump), with the
+output at the end of the 240 us run. Where the run printed no loaded figure the output was still
+moving by more than the measurement's 1 mV between the last two groups of 10 periods.
+
+| Change | Output at 240 us | Loaded figures |
+|---|---|---|
+| as built | 1.1925 V | none |
+| divider units twice as long, 50 nA | 1.2002 V | none |
+| divider twice as long and Miller capacitor 1.5 pF | 1.2032 V, after 1.2063 V at 220 us | none |
+| mirror 0.75/10 and divider twice as long | 1.1988 V | none |
+| mirror 0.75/10 and Miller 2.2 pF (the OTA as kept) | 1.2001 V, moving 3.13 mV | none |
+| the same with the divider twice as long | 1.2021 V | settle 63 us, no overshoot, 3.44 mV/uA |
+| the same with the divider 1.5 times as long | not settled | none |
+| 3.3 pF from FB to ground, divider twice as long | not settled before the step | none |
+| pair devices 9/20, divider twice as long | not run: the ota bench at fast_hot released the hold at 0.70 V | none |
+
+The only variant that settles takes half the divider's current and gives the recovery 60 nA more.
+It also lengthens the slow tail after the release at slow_cold, where startup_settle becomes 177 us
+(note "Output dip at the hold release, slow_cold startup"), and no capacitor on FB removes that
+tail without raising the startup overshoot past 10%.
+
+**Status.** The OTA with the smaller mirror and 2.2 pF is kept, because it meets startup_settle at
+the slow corner's own VIN. The rows output_load, load_regulation, loadstep_settle and
+loadstep_overshoots at fast_hot, VIN 0.45 V stay on signoff/pending with the figure above. The
+remaining levers are more pump capacity at 1.2 V, which the capacity window does not allow (note
+"Pump capacity window with boosted switches"), or less regulator current without the divider's
+slow tail, for example a pair with less gate capacitance and a release sense sized to match it.
