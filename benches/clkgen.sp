@@ -15,7 +15,11 @@ vclock clock_meter clk 0
 xclkgen clk p1 p2 b1 b2 b1n b2n vin_ip 0 wk_clkgen
 
 * pump stand-in, four flying capacitors a phase
-vhold hold 0 {2*vdd}
+* each top plate is held at 2 VIN through 100 kOhm only while B1 or B2 is up, as the drawn pump's
+* boosted switches conduct only inside a window. Held at all times, the stand-in loads a phase
+* with 18 uA while the rail is still low and stops the start-up of a clock generator that the
+* whole circuit starts. The hold follows the cell so that every node starts at 0 V.
+bhold hold 0 v = 2 * v(cell)
 vp1 p1 p1_load 0
 vp2 p2 p2_load 0
 cwire1 p1_load 0 0.1p
@@ -28,68 +32,84 @@ xc2a t2a p2_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
 xc2b t2b p2_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
 xc2c t2c p2_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
 xc2d t2d p2_load sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08
-r1a t1a hold 100k
-r1b t1b hold 100k
-r1c t1c hold 100k
-r1d t1d hold 100k
-r2a t2a hold 100k
-r2b t2b hold 100k
-r2c t2c hold 100k
-r2d t2d hold 100k
+b1a t1a hold i = (v(t1a) - v(hold)) / 100k * (1 + tanh((v(b1) + v(b2) - v(cell)) / 0.05)) / 2
+b1b t1b hold i = (v(t1b) - v(hold)) / 100k * (1 + tanh((v(b1) + v(b2) - v(cell)) / 0.05)) / 2
+b1c t1c hold i = (v(t1c) - v(hold)) / 100k * (1 + tanh((v(b1) + v(b2) - v(cell)) / 0.05)) / 2
+b1d t1d hold i = (v(t1d) - v(hold)) / 100k * (1 + tanh((v(b1) + v(b2) - v(cell)) / 0.05)) / 2
+b2a t2a hold i = (v(t2a) - v(hold)) / 100k * (1 + tanh((v(b1) + v(b2) - v(cell)) / 0.05)) / 2
+b2b t2b hold i = (v(t2b) - v(hold)) / 100k * (1 + tanh((v(b1) + v(b2) - v(cell)) / 0.05)) / 2
+b2c t2c hold i = (v(t2c) - v(hold)) / 100k * (1 + tanh((v(b1) + v(b2) - v(cell)) / 0.05)) / 2
+b2d t2d hold i = (v(t2d) - v(hold)) / 100k * (1 + tanh((v(b1) + v(b2) - v(cell)) / 0.05)) / 2
+r1a t1a hold 100meg
+r1b t1b hold 100meg
+r1c t1c hold 100meg
+r1d t1d hold 100meg
+r2a t2a hold 100meg
+r2b t2b hold 100meg
+r2c t2c hold 100meg
+r2d t2d hold 100meg
 
-* boost stand-in, four 50 fF capacitors a line onto 10 fF boost nodes, and 30 fF of wire
-cwire_b1 b1 0 30f
-xcb1a b1 node_b1a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb1b b1 node_b1b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb1c b1 node_b1c sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb1d b1 node_b1d sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cnode_b1a node_b1a 0 10f
-cnode_b1b node_b1b 0 10f
-cnode_b1c node_b1c 0 10f
-cnode_b1d node_b1d 0 10f
-rnode_b1a node_b1a 0 100meg
-rnode_b1b node_b1b 0 100meg
-rnode_b1c node_b1c 0 100meg
-rnode_b1d node_b1d 0 100meg
-cwire_b2 b2 0 30f
-xcb2a b2 node_b2a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb2b b2 node_b2b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb2c b2 node_b2c sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb2d b2 node_b2d sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cnode_b2a node_b2a 0 10f
-cnode_b2b node_b2b 0 10f
-cnode_b2c node_b2c 0 10f
-cnode_b2d node_b2d 0 10f
-rnode_b2a node_b2a 0 100meg
-rnode_b2b node_b2b 0 100meg
-rnode_b2c node_b2c 0 100meg
-rnode_b2d node_b2d 0 100meg
-cwire_b1n b1n 0 30f
-xcb1na b1n node_b1na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb1nb b1n node_b1nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb1nc b1n node_b1nc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb1nd b1n node_b1nd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cnode_b1na node_b1na 0 10f
-cnode_b1nb node_b1nb 0 10f
-cnode_b1nc node_b1nc 0 10f
-cnode_b1nd node_b1nd 0 10f
-rnode_b1na node_b1na 0 100meg
-rnode_b1nb node_b1nb 0 100meg
-rnode_b1nc node_b1nc 0 100meg
-rnode_b1nd node_b1nd 0 100meg
-cwire_b2n b2n 0 30f
-xcb2na b2n node_b2na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb2nb b2n node_b2nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb2nc b2n node_b2nc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb2nd b2n node_b2nd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cnode_b2na node_b2na 0 10f
-cnode_b2nb node_b2nb 0 10f
-cnode_b2nc node_b2nc 0 10f
-cnode_b2nd node_b2nd 0 10f
-rnode_b2na node_b2na 0 100meg
-rnode_b2nb node_b2nb 0 100meg
-rnode_b2nc node_b2nc 0 100meg
-rnode_b2nd node_b2nd 0 100meg
+* boost stand-in as drawn in the pump: four 5.33 um squares on each B line onto the recharge
+* gates, four 9.85 um squares on each BN line onto the transfer gates, the top level's 30 fF a
+* line and the extracted pump's wiring, to ground and between the lines. The gate nodes are set
+* so that each line takes the charge a step that it takes from the extracted pump at tt (loss
+* bench, within 3%).
+cwire_b1 b1 0 62f
+cwire_b2 b2 0 49f
+cwire_b1n b1n 0 53f
+cwire_b2n b2n 0 71f
+ccouple_b1_b2 b1 b2 32f
+ccouple_b2_b1n b2 b1n 35f
+ccouple_b1n_b2n b1n b2n 32f
+ccouple_b1_b2n b1 b2n 4f
+xcgate_b1a b1 gate_b1a sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+xcgate_b1b b1 gate_b1b sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+xcgate_b1c b1 gate_b1c sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+xcgate_b1d b1 gate_b1d sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+cgate_b1a gate_b1a 0 10f
+cgate_b1b gate_b1b 0 10f
+cgate_b1c gate_b1c 0 10f
+cgate_b1d gate_b1d 0 10f
+rgate_b1a gate_b1a 0 100meg
+rgate_b1b gate_b1b 0 100meg
+rgate_b1c gate_b1c 0 100meg
+rgate_b1d gate_b1d 0 100meg
+xcgate_b2a b2 gate_b2a sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+xcgate_b2b b2 gate_b2b sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+xcgate_b2c b2 gate_b2c sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+xcgate_b2d b2 gate_b2d sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+cgate_b2a gate_b2a 0 10f
+cgate_b2b gate_b2b 0 10f
+cgate_b2c gate_b2c 0 10f
+cgate_b2d gate_b2d 0 10f
+rgate_b2a gate_b2a 0 100meg
+rgate_b2b gate_b2b 0 100meg
+rgate_b2c gate_b2c 0 100meg
+rgate_b2d gate_b2d 0 100meg
+xcgate_b1na b1n gate_b1na sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcgate_b1nb b1n gate_b1nb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcgate_b1nc b1n gate_b1nc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcgate_b1nd b1n gate_b1nd sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+cgate_b1na gate_b1na 0 16f
+cgate_b1nb gate_b1nb 0 16f
+cgate_b1nc gate_b1nc 0 16f
+cgate_b1nd gate_b1nd 0 16f
+rgate_b1na gate_b1na 0 100meg
+rgate_b1nb gate_b1nb 0 100meg
+rgate_b1nc gate_b1nc 0 100meg
+rgate_b1nd gate_b1nd 0 100meg
+xcgate_b2na b2n gate_b2na sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcgate_b2nb b2n gate_b2nb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcgate_b2nc b2n gate_b2nc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcgate_b2nd b2n gate_b2nd sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+cgate_b2na gate_b2na 0 16f
+cgate_b2nb gate_b2nb 0 16f
+cgate_b2nc gate_b2nc 0 16f
+cgate_b2nd gate_b2nd 0 16f
+rgate_b2na gate_b2na 0 100meg
+rgate_b2nb gate_b2nb 0 100meg
+rgate_b2nc gate_b2nc 0 100meg
+rgate_b2nd gate_b2nd 0 100meg
 
 .save v(vin) v(clk) v(p1) v(p2) v(b1) v(b2) v(b1n) v(b2n) i(vsupply) i(vclock) i(vp1) i(vp2)
 + v(xclkgen.rail) v(xclkgen.down1) v(xclkgen.down2) v(vin_ip)

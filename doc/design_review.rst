@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - S3
      - Found in simulation of the whole circuit with the boosted clock generator: at slow_cold, VIN 0.45 V, the start-up doubler holds the rail at 1.3 to 1.5 VIN, where the LVT logic needs most of a half period for one phase; the B windows come late or not at all, the main doubler (which transfers only inside a B window) never takes over, and the output stays below 0.05 V for 200 to 300 us after power-up. The clock generator's own bench starts there, because its stand-in for the boost capacitors is lighter than the drawn pump.
      - high
-     - Pending after three recorded attempts (the generator as built, a B pull-up gated by the request with the hold on the pull-up's state, start-up capacitors of 36 x 36 um); none lifts the rail at slow_cold. The benches that start from the settled state run at slow_cold.
-     - function, startup_settle, startup_overshoot and device_voltage at slow_cold (signoff/pending); the function bench at 0 C for ss in doc/crossings.md.
+     - After three attempts that did not lift the rail (the generator as built, a B pull-up gated by the request with the hold on the pull-up's state, start-up capacitors of 36 x 36 um), a minimum pfet from each flying node to the rail, gated by the kick that holds the phase up, transfers in every phase without a B window. The clock generator bench now carries the drawn pump's boost capacitors, which raises clkgen_power to 0.723 uW (pending).
+     - function, startup_settle, startup_overshoot and device_voltage at slow_cold; loss_line; clkgen_power (signoff/pending).
    * - S4
      - Found in the startup bench at slow_cold (20 pF): the OTA's mirror gates are charged only after the hold releases, so for about 30 us the OTA can raise GATE but not lower it, and the output dips from 1.20 to 1.08 V and settles in 185 us against 150 us.
      - medium

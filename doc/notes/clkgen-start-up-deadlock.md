@@ -38,10 +38,29 @@ are high for only about 200 ns, with 300 ns of dead time, and B1 turns on in one
 two for about 150 ns. The pump starts at about 310 us ("output still moving, 142.71 mV" at the
 end of the run). Dropped: no gain at slow_cold for more area and power.
 
-**Where it stands.** The generator as built is kept. function, startup and the rows that start
-from power-up stay open at slow_cold (signoff/pending); the benches that start from the settled
-state, with the rail at 1.9 VIN, run at slow_cold. Closing it needs a path that lifts the rail
-without a B window, without conducting back from the rail in the dead time, where both flying
-nodes sit at VIN: for example a rail-domain copy of each phase, switched with the phase's own
-edges, gating a small transfer pfet, with its backflow charged against the 0.5 uW clock
-generator budget; and a clock generator bench whose boost stand-in matches the drawn pump.
+**Attempt 4, a second transfer gated by the kick.** A minimum pfet (0.42/0.5) from each flying
+node to the rail takes its gate from kick1 or kick2, which is low exactly while the final pmos
+holds its phase up, so the doubler lifts the rail in every phase whether or not a B window has
+opened. In the dead time kick is at the rail and the pfet is off; it conducts back from the rail
+only while the phase rises. In the whole circuit at slow_cold the output now regulates at
+1.1988 V (`signoff sim signoff/wattkin.toml function --corner slow_cold --samples 0`, extracted
+pump, with the OTA of note "Output dip at the hold release, slow_cold startup"), and 1.198 V at
+tt and fast_hot. loss_line at tt is 0.798 uW against 0.85 uW (loss bench), 9 nW more than
+before.
+
+**The bench's boost stand-in.** The clock generator bench now loads each B line with four 5.33 um
+and each BN line with four 9.85 um MIM squares onto gate nodes, with the wiring and the coupling
+between the lines of the extracted pump (62, 49, 53 and 71 fF to ground, 32 to 35 fF between
+neighbouring lines), so that each line takes the charge a step that it takes in the loss bench at
+tt, within 3%. The stand-in's flying capacitors are held at 2 VIN only while B1 or B2 is up, as
+the drawn pump's switches conduct only inside a window; held at all times they loaded a phase
+with 18 uA while the rail was low and stopped a start-up that the whole circuit makes. With this
+load the bench gives clkgen_power 0.723 uW at tt against the project's 0.5 uW, because the power
+now carries the boost charge of the drawn pump's gates. The generator without the kick transfer
+still starts in this bench at slow_cold (22.5 us, rail 0.79 V), so the bench does not show the
+lock-up of the whole circuit: what the whole circuit adds is the pump's load on the rail and the
+slow start of its stages.
+
+**Where it stands.** The kick transfer is kept; function is met at slow_cold. clkgen_power stands
+on signoff/pending with the figure of the heavier bench, and the whole loss line, which carries
+the same charge, is met.
