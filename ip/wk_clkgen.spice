@@ -29,9 +29,9 @@ xnclamp2 VIN clamp_gate2 fly2 VIN sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 as=0.87 
 * any earlier, it drains the rail into a flying node that has not risen yet during start-up.
 xpfly1 rail B1N fly1 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpfly2 rail B2N fly2 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* second transfer on the kick, which is low exactly while the final pmos holds the phase up,
-* so the doubler lifts the rail before any B window has opened. It conducts back from the rail
-* only while the phase rises, and the smallest device carries the start-up's few uA.
+* second transfer on the kick, which is low while the final pmos holds the phase up, so the
+* doubler lifts the rail before any B window opens. It conducts back from the rail only while
+* the phase rises. The smallest device carries the few uA that the start-up needs.
 xpfly_kick1 rail kick1 fly1 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpfly_kick2 rail kick2 fly2 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xcrail rail VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

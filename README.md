@@ -23,7 +23,7 @@ Every pump switch takes its gate from a boost node. The clock generator doubles 
 | Cell | Ports | Contents |
 |---|---|---|
 | wattkin | VIN VSS CLK VREF IBIAS T2 T1 T0 VOUT | top level with wire-load estimates for the lines outside the drawn pump (ip/wattkin.spice) |
-| wk_clkgen | CLK P1 P2 B1 B2 B1N B2N VIN VSS | start-up doubler on CLK, main doubler on the phases, non-overlap sequencer with B windows, phase drivers with kicked gates, B and BN drivers with charge sharing |
+| wk_clkgen | CLK P1 P2 B1 B2 B1N B2N VIN VSS | start-up doubler on CLK, main doubler on the phases (transfers gated by the B windows and by the phase kicks), non-overlap sequencer with B windows, phase drivers with kicked gates, B and BN drivers with charge sharing |
 | wk_pump | VIN P1 P2 B1 B2 B1N B2N GATE VOUT X4A X4B NW4 VSS | four stages with 2.91 pF MIM flying capacitors, boosted 2/0.5 um NMOS and 4/0.35 um PMOS switches, boost keepers, a stage-4 replica for the PMOS rest level (VAUX), decoupling, and the 4/2 um LVT sink; drawn (layout/wk_pump.py) |
 | wk_pnp | X4A X4B NW4 VSS | pnp_05v5 units matching the stage-4 PMOS source area; never drawn, outside LVS |
 | wk_ota | VOUT VSS INP INN OUT IBIAS VIN | PMOS-input five-transistor OTA (three 18/20 um LVT devices in series a side, six 0.75/10 um mirror devices), 2.2 pF Miller capacitor, start-up hold with a release latch, fed from VIN |
@@ -42,39 +42,39 @@ The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives 
 
 ## Results
 
-The figures below come from `signoff sim signoff/wattkin.toml BENCH --corner CORNER` runs of this design, one bench and one corner at a time, with the same decks, corners and mismatch seeds as `signoff run`. Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step and peak benches start from a written settled state and check that it has settled; the function and startup benches start from zero. The behavioural model is not built, so no figure comes from it.
+The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of this design; figures that signoff does not print for a failed run (the loaded rows) are read from the same run's measurement logs. Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step and peak benches start from a written settled state and check that it has settled; the function and startup benches start from zero. The behavioural model is not built, so no figure comes from it.
 
 Whole circuit (limits from the specification):
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function, function_tt | power-up, 1 uA, 100 pF, corner VIN | 1.14 to 1.26 V | 1.198 V | 0.00002 V, does not start | 1.199 V |
-| output_noload | VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.198 V | 1.201 V | 1.199 V |
-| output_load | VIN 0.45, 0.5, 0.6 V, 1 uA | 1.14 to 1.26 V | 1.198 V | 1.197 to 1.198 V | 1.198 V at 0.5 and 0.6 V; still recovering at 0.45 V |
-| efficiency | VIN 0.5 V, 1 uA | at least 18% | 22.7% | 20.8% | 21.5% |
-| load_regulation | 0 to 1 uA | at most 30 mV/uA | 0.10 to 0.40 | 2.47 to 3.15 | 0.52 and 0.88; none at 0.45 V |
-| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.4 mV | 8.9 mV | 7.6 mV |
-| noload_power | VIN 0.5 V | at most 15 uW | 5.30 uW | (5.81 uW) | (5.60 uW) |
-| loadstep_settle | 0 to 1 uA | at most 100 us | 0 to 44 us | 0 to 27 us | 16 and 40 us; none at 0.45 V |
-| loadstep_overshoots | 0 to 1 uA | at most 2 | 0 | 0 | 0; none at 0.45 V |
-| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 138 us | 185 us | 138 us |
-| startup_overshoot | same | at most 10% | 0.003% | 2.1% | 0.001% |
-| device_voltage | same | at most 1.98 V | 1.53 V | 1.52 V | 1.48 V |
+| function, function_tt | power-up, 1 uA, 100 pF, corner VIN | 1.14 to 1.26 V | 1.198 V | 1.199 V | 1.198 V |
+| output_noload | VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.198 V | 1.200 V | 1.198 V |
+| output_load | VIN 0.45, 0.5, 0.6 V, 1 uA | 1.14 to 1.26 V | 1.198 V | 1.198 V | 1.198 V at 0.5 and 0.6 V, still recovering at 0.45 V |
+| efficiency | VIN 0.5 V, 1 uA | at least 18% | 22.7% | 20.8% | 21.4% |
+| load_regulation | 0 to 1 uA | at most 30 mV/uA | 0.04 to 0.32 | 1.64 to 2.03 | 0.04 and 0.08, none at 0.45 V |
+| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.5 mV | 8.8 mV | 7.7 mV |
+| noload_power | VIN 0.5 V | at most 15 uW | 5.30 uW | (5.81 uW) | (5.61 uW) |
+| loadstep_settle | 0 to 1 uA | at most 100 us | 0 to 34 us | 0 to 21 us | 12 and 31 us, none at 0.45 V |
+| loadstep_overshoots | 0 to 1 uA | at most 2 | 0 | 0 | 0, none at 0.45 V |
+| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 95 us | 98 us | 94 us |
+| startup_overshoot | same | at most 10% | 0.007% | 1.3% | 0.0001% |
+| device_voltage | same | at most 1.98 V | 1.53 V | 1.53 V | 1.48 V |
 | device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.65 V |
-| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 2.2 to 2.6% | 2.8 to 3.7% | 1.8 to 2.2% |
+| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 1.6 to 1.8% | 2.0 to 2.1% | 1.4% |
 | model_agreement, budget_loop_gain | VIN 0.5 V | 15 mV, 1.0% | no model | no model | no model |
-| stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | below 0.002 V | no figure | below 0.002 V |
-| stretch_peak_efficiency | VIN 0.5 V, 1.5 uA | 40% (stretch) | not settled | | |
+| stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | 1.198 V | 0.00004 V | 0.0009 V |
+| stretch_peak_efficiency | VIN 0.5 V, 1.5 uA | 40% (stretch) | 34.4% | | |
 
 Mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V:
 
 | Row | Limit | Figure |
 |---|---|---|
-| output_noload_mismatch | 1.14 to 1.26 V | 1.195 to 1.204 V |
-| output_load_mismatch | 1.14 to 1.26 V | 1.195 to 1.205 V |
-| budget_divider | within 0.75%, 3 sigma | -0.32 to +0.41% |
-| budget_offset | within 2.0%, 3 sigma | -0.36 to +0.50% |
-| budget_load_regulation | at most 0.83%, 3 sigma | 0.08% |
+| output_noload_mismatch | 1.14 to 1.26 V | 1.191 to 1.202 V |
+| output_load_mismatch | 1.14 to 1.26 V | 1.191 to 1.202 V |
+| budget_divider | within 0.75%, 3 sigma | -0.29 to +0.32% |
+| budget_offset | within 2.0%, 3 sigma | -0.75 to +1.07% |
+| budget_load_regulation | at most 0.83%, 3 sigma | 0.05% |
 | budget_ripple | at most 0.42%, 3 sigma | 0.36% (VIN 0.6 V) |
 
 Blocks (the pump extracted, the others schematic):
@@ -89,13 +89,13 @@ Blocks (the pump extracted, the others schematic):
 | pump_pmos_off | at least 0.1 V | 0.157 V | 0.142 V | 0.163 V |
 | well_multiplication (0.5 uA) | at least 1.5 | 2.77 | 2.79 | 2.69 |
 | well_multiplication_high (1.5 uA) | at least 1.5 | 2.88 | 2.74 | 2.87 |
-| loss_line (VIN 0.5 V) | at most 0.85 uW | 0.79 uW | | |
-| clkgen_boost_swing | at least 1.8 VIN | 1.93 | 1.91 | 1.85 |
-| clkgen_boost_margin | at least 5 ns | 17.8 ns | 15.0 ns | 9.6 ns |
-| clkgen_dead_time | at least 5 ns | 15.4 ns | 36.8 ns | 9.0 ns |
-| clkgen_device_voltage | at most 1.98 V | 0.99 V | 0.94 V | 1.15 V |
-| clkgen_power (VIN 0.5 V) | at most 0.5 uW | 0.487 uW | | |
-| ota_gain | at least 50 dB | 53.1 dB | 53.3 dB | 51.9 dB |
+| loss_line (VIN 0.5 V) | at most 0.85 uW | 0.80 uW | | |
+| clkgen_boost_swing | at least 1.8 VIN | 1.89 | 1.87 | 1.82 |
+| clkgen_boost_margin | at least 5 ns | 12.1 ns | 9.4 ns | 5.7 ns |
+| clkgen_dead_time | at least 5 ns | 16.2 ns | 42.1 ns | 9.3 ns |
+| clkgen_device_voltage | at most 1.98 V | 0.98 V | 0.93 V | 1.16 V |
+| clkgen_power (VIN 0.5 V) | at most 0.5 uW | 0.723 uW, not met | | |
+| ota_gain | at least 50 dB | 53.6 dB | 54.1 dB | 52.1 dB |
 | ota_supply | at most 100 nA | 93.5 nA | 91.1 nA | 95.8 nA |
 | ota_tail_headroom (VOUT 1.14 V) | at least 0.1 V | 0.236 V | 0.131 V | 0.364 V |
 | sink_strength (gate 0.8 V) | at least 2.7 uA | 29.8 uA | 26.4 uA | 32.7 uA |
@@ -108,12 +108,12 @@ The crossings of process, passives, supply and temperature are in doc/crossings.
 
 ## Status
 
-Every block row is met at tt, slow_cold and fast_hot, the whole circuit regulates from power-up at tt and fast_hot and at the 0 and 70 C crossings of tt, ss (70 C) and ff, and the mismatch run meets its rows and budgets. Open, each with its figure in `signoff/pending`:
+Every locked row is met at tt, slow_cold and fast_hot except the loaded rows at fast_hot, VIN 0.45 V, and the mismatch run meets its rows and budgets. Open, each with its figure in `signoff/pending`:
 
-- At slow_cold the whole circuit does not start from power-up: the clock generator's rail stays at 1.3 to 1.5 VIN, where its B windows come late or not at all. Three attempts are recorded; the clock generator bench, whose boost stand-in is lighter than the drawn pump, does not show it.
-- At slow_cold the startup bench (20 pF) starts but dips to 1.08 V when the hold releases and settles in 185 us against 150 us.
-- At fast_hot, VIN 0.45 V, the loaded output recovers from the load step at about 0.5 mV/us because the pump's capacity there is 1.34 uA against the 1.2 uA drawn, so the loaded rows have no settled figure.
-- pump_capacity misses by 0.2% at the crossing ff, cap high, 70 C.
+- At fast_hot, VIN 0.45 V, the loaded output recovers from the load step with the pump's own time constant, because the pump's capacity there is about 1.34 uA against the 1.21 uA drawn, so the loaded rows have no settled figure. Nine variants are recorded; the one that settles halves the divider's current and brings back a slow startup tail at slow_cold.
+- clkgen_power is 0.723 uW against the project's 0.5 uW since the clock generator bench carries the drawn pump's boost capacitors; the loss line, which holds the same charge, is met.
+- The regulator takes 0.214 uA from VOUT at fast_hot against the 0.20 uA budgeted.
+- pump_capacity misses by 0.2% at the crossing ff, cap high, 70 C, and the crossings have not been run again since the clock generator's kick transfer and the OTA's new mirror.
 - The behavioural model, efficiency map and datasheet are not built, and neither are the model rows and the model's planted fault.
 
 Four faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).

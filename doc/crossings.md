@@ -44,9 +44,9 @@ Power-up from VIN alone into 100 pF at 1 uA, at the corner's VIN (tt 0.5 V, ss 0
 | Process | 0 C | 70 C |
 |---|---|---|
 | tt | 1.198 V, settled in 127 us (tt_cold) | 1.199 V, settled in 153 us, overshoot 2.6% (tt_hot) |
-| ss | 0.00002 V, does not start (slow_cold) | 1.199 V, settled in 172 us (ss_hot) |
+| ss | 1.198 V, settled in 154 us (slow_cold, second transfer on the kick) | 1.199 V, settled in 172 us (ss_hot) |
 | ff | 1.198 V, settled in 97 us (ff_cold) | 1.199 V, settled in 119 us (fast_hot) |
 
-The typical process cold, which the CI corners never run, starts and regulates, and so does the F1 case of the review (tt, 0 C, VIN 0.5 V, 1 uA), with no run past 1.26 V. ss at 0 C does not start. That is the clock generator's start-up at a 1.3 to 1.5 VIN rail (the note "The whole circuit does not start at slow_cold: three attempts"), and it stays on signoff/pending under function at slow_cold.
+The typical process cold, which the CI corners never run, starts and regulates, and so does the F1 case of the review (tt, 0 C, VIN 0.5 V, 1 uA), with no run past 1.26 V. ss at 0 C did not start until the clock generator got a second transfer gated by its kick nodes (the note "The whole circuit does not start at slow_cold: four attempts"). That figure comes from the CI corner run, and the other five cases were not run again with the change.
 
 The stretch case at VIN 0.40 V and 0.5 uA, which the function bench also runs, does not start at any of the six (0.00002 to 0.0017 V at the end of the run).

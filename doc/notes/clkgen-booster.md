@@ -4,7 +4,7 @@ wk_clkgen makes the two pump phases P1 and P2 at VIN swing and four boosted line
 
 ## Operation
 
-The boost rail (`rail`, about 1.9 VIN) is fed by two doublers. A small cross-coupled doubler on the clock pin and its complement starts the rail from VIN, since every gate in it sees only VIN. Once the phases swing, a doubler on P1 and P2 (54 um MIM capacitors) carries the load. Its clamps get their gates kicked from the other phase's pull-up signal, so they have most of a rail swing of drive, and its transfer PMOS conduct only inside their own B window, with B1N or B2N on the gate.
+The boost rail (`rail`, about 1.9 VIN) is fed by two doublers. A small cross-coupled doubler on the clock pin and its complement starts the rail from VIN, since every gate in it sees only VIN. Once the phases swing, a doubler on P1 and P2 (54 um MIM capacitors) carries the load. Its clamps get their gates kicked from the other phase's pull-up signal, so they have most of a rail swing of drive, and its transfer PMOS conduct only inside their own B window, with B1N or B2N on the gate. A second, 0.42 um transfer on each flying node has the phase's kick node on its gate, so it conducts whenever the final PMOS holds the phase up. It lifts the rail during start-up, before any B window opens.
 
 The clock enters the rail domain through a level shifter whose pull-up is sourced from the start-up doubler's node start2, so it works while the rail is still low. All logic runs on the rail.
 
@@ -70,7 +70,7 @@ The power row is met with about 3% to spare at tt. At ff, 70 C the block draws 1
 
 The clock generator needs up to 13.5 us after VIN has reached its level before the B lines swing (slow_cold and the low-passive crossing), which the pump's start-up time must absorb.
 
-The bench's stand-in for the pump holds each flying capacitor's top plate through 100 kOhm, so a phase sees 18 uA at its edges and no other capacitance than the wiring. A real pump sees the flying-node parasitics at the edge and its transfer current inside the B window, so the phase edges and the droop of P will differ.
+The figures above were taken with the bench's first stand-in, which loaded each B line with about 64 fF and held the flying capacitors through 100 kOhm at all times. The bench now loads the B lines as the drawn pump does and holds the flying capacitors only inside a window. Its figures at tt, slow_cold and fast_hot, and the power row that it no longer meets, are in the note "The whole circuit does not start at slow_cold: four attempts".
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Clock generator power
 
-The clkgen_power row allows 0.5 uW at VIN 0.5 V, tt, for the clock generator, the booster and the drivers, with the charge into the flying capacitors taken out at pin voltage and the charge into the B lines' load counted. The cell as it stands draws 0.487 uW (`signoff sim signoff/wattkin.toml clkgen --corner tt`, run build/clkgen/tt3, schematic).
+The clkgen_power row allows 0.5 uW at VIN 0.5 V, tt, for the clock generator, the booster and the drivers, with the charge into the flying capacitors taken out at pin voltage and the charge into the B lines' load counted. The cell drew 0.487 uW on the bench's first stand-in (`signoff sim signoff/wattkin.toml clkgen --corner tt`, run build/clkgen/tt3, schematic). With the B lines loaded as the drawn pump loads them, 120 to 170 fF a line in place of about 64 fF, and the second transfer on the kick, it draws 0.723 uW, so the row is not met (note "The whole circuit does not start at slow_cold: four attempts"). The split and the attempts below belong to the first stand-in.
 
 ## Where it goes
 

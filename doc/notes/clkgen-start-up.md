@@ -61,3 +61,5 @@ Fix: the bench starts the transient with uic, every node at 0 V, which is also t
 ## Start-up as it stands
 
 start_us, the first B1 pulse above 1.5 VIN counted from the start of the ramp, is 13.1 us at tt, 23.4 us at slow_cold, 11.1 us at fast_hot, 21.1 us at ff, 70 C, VIN 0.45 V and 22.5 us at ss, 0 C, VIN 0.45 V with low passives (`signoff sim` runs build/clkgen/tt3, sc3, fh3, ff45b and the hand run build/clkgen/ss_cap_low). At ff, 70 C and VIN 0.45 V the start-up doubler fights the leakage of the rail until about 20 us, so that crossing starts later than fast_hot.
+
+These figures come from the bench's first stand-in. With the stand-in of the drawn pump and the second transfer on the kick, start_us is 13.1 us at tt, 33.3 us at slow_cold and 11.1 us at fast_hot. The bench also starts the cell without the second transfer at slow_cold (22.5 us), where the whole circuit does not, so the function bench remains the test of start-up.

@@ -46,6 +46,7 @@ the specification's 10%.
 
 **Fix.** The mirror devices are 0.75/10, which halves their gate against 1.5/20 at the same W/L,
 and the Miller capacitor is 2.2 pF. ota_gain stays at 53.6, 54.1 and 52.1 dB at tt, slow_cold and
-fast_hot (ota bench, schematic), and startup_settle falls to 127 us at slow_cold (overshoot 2.9%), 96 us at tt and 97 us at fast_hot.
+fast_hot (ota bench, schematic), and startup_settle falls to 127 us at slow_cold (overshoot 2.9%), 96 us at tt and 97 us at fast_hot. With the clock generator's kick transfer as well (note "The whole circuit does not start at
+slow_cold: four attempts") the CI run gives 95, 98 and 94 us at tt, slow_cold and fast_hot.
 The divider keeps its 12 MOhm, because every longer divider brought the slow tail back; the cost
 is the regulator current at fast_hot (note "Regulator current from VOUT").
