@@ -16,3 +16,12 @@ settles at 1.198 V, but that is one deck, so the benches keep the 5 ns step and 
 and the run times were cut instead: the load bench runs 240 us (load step at 100 us), the reference step 170 us (step at
 100 us) and the function bench 300 us, in place of 300, 220 and 400 us; the startup bench keeps
 300 us.
+
+**CI time since the whole circuit starts at every corner.** With the kick transfer in the clock
+generator and the smaller OTA mirror, the `.ci/run` of commit be115cb on a clean clone took
+2163 s on 8 cores (1988 s of it in the wattkin spec runs), against 1615 s before and the
+30 minute aim. The slow_cold function run and the tt run at VIN 0.40 V now pump and regulate
+instead of sitting near 0 V. The user time of the whole run is 237 cpu minutes, which even a
+perfect packing on 8 cores would spread over 29.6 minutes. The startup runs settle within
+0.1 mV by 250 us at every corner (same CI run), which would save about one minute. The run stands
+on signoff/pending as ci_time.
