@@ -8,7 +8,19 @@ a simulated microsecond at reltol 1e-3, one thread). Two ways to go faster were 
 | maximum step 10 ns in place of 5 ns | -16% | function bench at fast_hot from power-up: at 85 us the rail ran away to 12.8 V and the output fell to zero; with 5 ns the same deck regulates at 1.20 V |
 | trtol 30 in place of 7 | -29% | load bench at tt, VIN 0.6 V: the pump stopped after the load step and the output fell to zero; with the default the same deck gives 1.197 V and 8.4 mV p-p |
 
-Both are numerical failures, not circuit ones: the same decks at the default settings run
+The larger step was tried once more with the clamp diodes in place, on copies of the load bench's
+run folders (extracted pump, maximum step given as the fourth argument of tran, one thread each, six
+runs at once):
+
+| maximum step | tt, VIN 0.5 V | slow_cold, VIN 0.45 V | fast_hot, VIN 0.6 V |
+|---|---|---|---|
+| 5 ns (the bench) | about 240 s, runs through | runs through | runs through |
+| 10 ns | 199 s, runs through | timestep too small at 207 us, in a clamp diode | 221 s, runs through |
+| 20 ns | timestep too small at 124 us, in the clock generator | timestep too small at 164 us | 185 s, runs through |
+
+So the step stays at 5 ns.
+
+Both of the first two are numerical failures, not circuit ones: the same decks at the default settings run
 through. The 10 ns run shows the signature of the flung poly ends of the note "Newton steps that
 fling a poly resistor's end" (a rail at 12.8 V); the trtol run was not dumped. With the clamp
 diodes in the clock generator the fast_hot function deck at 10 ns steps runs through 200 us and
