@@ -53,10 +53,11 @@ xnwant1_0 want1 request_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as
 xnwant1_1 want1 down_bar2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * phase 1 drive, held until B1 is down
-* the poly sets the margin between the end of B1 and the fall of P1
+* the poly sets the margin between the end of B1 and the fall of P1. At 300 um P1 still
+* waits 7 ns at fast_hot for B1N, which the longer share brings up later.
 xphold1_0 hold1_a want1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xphold1_1 hold1_b B1 hold1_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrhold1 hold1_b hold1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=250
+xrhold1 hold1_b hold1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
 xnhold1_0 hold1 want1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnhold1_1 hold1 B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdrive1 drive1 hold1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -105,8 +106,9 @@ xnwindow1_1 window1_a P1 window1_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=
 xrwindow1 window1_b VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=250
 xpwindow_buffer1 window1 window1_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnwindow_buffer1 window1 window1_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* about 5 ns in which B and BN share their charge before the drivers take over
-xrlate1 window1 window1_r VSS sky130_fd_pr__res_xhigh_po_0p35 l=150
+* about 10 ns in which B and BN share their charge before the drivers take over. At 150 um
+* the share stopped with 0.26 V still between the lines, and the rail made up the rest.
+xrlate1 window1 window1_r VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
 xplate1_0 window1_f window1_r rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnlate1_0 window1_f window1_r VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xplate1_1 window1_late window1_f rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -146,10 +148,11 @@ xnwant2_0 want2 request VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1
 xnwant2_1 want2 down_bar1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * phase 2 drive, held until B2 is down
-* the poly sets the margin between the end of B2 and the fall of P2
+* the poly sets the margin between the end of B2 and the fall of P2. At 300 um P2 still
+* waits 7 ns at fast_hot for B2N, which the longer share brings up later.
 xphold2_0 hold2_a want2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xphold2_1 hold2_b B2 hold2_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrhold2 hold2_b hold2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=250
+xrhold2 hold2_b hold2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
 xnhold2_0 hold2 want2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnhold2_1 hold2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdrive2 drive2 hold2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -198,8 +201,9 @@ xnwindow2_1 window2_a P2 window2_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=
 xrwindow2 window2_b VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=250
 xpwindow_buffer2 window2 window2_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnwindow_buffer2 window2 window2_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* about 5 ns in which B and BN share their charge before the drivers take over
-xrlate2 window2 window2_r VSS sky130_fd_pr__res_xhigh_po_0p35 l=150
+* about 10 ns in which B and BN share their charge before the drivers take over. At 150 um
+* the share stopped with 0.26 V still between the lines, and the rail made up the rest.
+xrlate2 window2 window2_r VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
 xplate2_0 window2_f window2_r rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnlate2_0 window2_f window2_r VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xplate2_1 window2_late window2_f rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -10,7 +10,7 @@ The clock enters the rail domain through a level shifter whose pull-up is source
 
 Each phase is requested by the clock and released only once the other phase's final NMOS gate is high, through about 150 um of poly, which sets the dead time. The final NMOS gate swings the whole rail. The final PMOS gate is a coupled node that rests at VIN and is kicked more than half of VIN below ground while its phase is high. The final NMOS turns on only after the coupled node is back at VIN.
 
-A B window opens once a sense NMOS with the phase on its gate has discharged its node through poly, so B rises after the phase has risen. The window closes with the clock request, and the phase is held up until its B line has fallen, again through poly. At each edge B and BN first share their charge through a PMOS for about 5 ns, then the drivers finish the edge. The share halves what the rail delivers to the lines.
+A B window opens once a sense NMOS with the phase on its gate has discharged its node through poly, so B rises after the phase has risen. The window closes with the clock request, and the phase is held up until its B line has fallen, again through poly. At each edge B and BN first share their charge through a PMOS for about 10 ns, then the drivers finish the edge. The share halves what the rail delivers to the lines.
 
 ## Ports
 
