@@ -7,6 +7,7 @@ vref_src vref_src 0 0.4
 vload_level load_level 0 1.5u
 cload vout 0 100p
 
+.param settled_load=1.5u
 .include $ROOT/benches/settled.ic
 
 .control

@@ -2,19 +2,12 @@
 
 * top leg, 132 units
 * units of 0.69 x 19.21 um, 60.6 kohm each: 198 units and 100 na at code 4.
-* each device below is a run of units in series, 33 to a device, because ngspice spends about
-* 12 us of cpu on every res_xhigh_po at every iteration and 202 of them dominated the whole circuit.
-* the heads of the merged units move the code 4 ratio by about 0.01%.
-xtop1 VOUT top1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=633.93
-xtop2 top1 top2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=633.93
-xtop3 top2 top3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=633.93
-xtop4 top3 FB VSS sky130_fd_pr__res_xhigh_po_0p69 l=633.93
+* each leg is one device of its units in series, because ngspice spends about 27 us of cpu on
+* every res_xhigh_po at every iteration. the merged heads move the code 4 ratio by about 0.01%.
+xtop VOUT FB VSS sky130_fd_pr__res_xhigh_po_0p69 l=2535.72
 
 * bottom leg, 63 fixed units
-* 21 units to a device
-xbottom1 FB bottom1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=403.41
-xbottom2 bottom1 bottom2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=403.41
-xbottom3 bottom2 seg4 VSS sky130_fd_pr__res_xhigh_po_0p69 l=403.41
+xbottom FB seg4 VSS sky130_fd_pr__res_xhigh_po_0p69 l=1210.23
 
 * trim segments of 4, 2 and 1 units
 xseg4 seg4 seg2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=76.84

@@ -25,9 +25,12 @@ through. The 10 ns run shows the signature of the flung poly ends of the note "N
 fling a poly resistor's end" (a rail at 12.8 V); the trtol run was not dumped. With the clamp
 diodes in the clock generator the fast_hot function deck at 10 ns steps runs through 200 us and
 settles at 1.198 V, but that is one deck, so the benches keep the 5 ns step and the default trtol,
-and the run times were cut instead: the load bench runs 240 us (load step at 100 us), the reference step 170 us (step at
-100 us) and the function bench 300 us, in place of 300, 220 and 400 us; the startup bench keeps
-300 us.
+and the run times were cut instead. The load bench first ran 240 us (load step at 100 us), the
+reference step 170 us (step at 100 us) and the function bench 300 us, in place of 300, 220 and
+400 us. Since the written state starts the sink's gate at its settled level at every corner (note
+"Settled state of the steady-state benches"), the load bench runs 200 us with its step at 75 us
+and the reference step 145 us with its step at 75 us. The startup bench runs 250 us and the
+function bench keeps 300 us, because slow_cold settles only after about 255 us from power-up.
 
 **CI time since the whole circuit starts at every corner.** With the kick transfer in the clock
 generator and the smaller OTA mirror, the `.ci/run` of commit be115cb on a clean clone took
