@@ -42,40 +42,40 @@ The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives 
 
 ## Results
 
-The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of this design; figures that signoff does not print for a failed run (the loaded rows) are read from the same run's measurement logs. Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step and peak benches start from a written settled state and check that it has settled; the function and startup benches start from zero. The behavioural model is not built, so no figure comes from it.
+The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of commit 48f60cd in 1525 s on 8 cores; figures that signoff does not print for a failed run (the loaded rows) are read from the same run's measurement logs. Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step and peak benches start from a written settled state and check that it has settled; the function and startup benches start from zero. The behavioural model is not built, so no figure comes from it.
 
 Whole circuit (limits from the specification):
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | function, function_tt | power-up, 1 uA, 100 pF, corner VIN | 1.14 to 1.26 V | 1.198 V | 1.199 V | 1.198 V |
-| output_noload | VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.198 V | 1.200 V | 1.198 V |
+| output_noload | VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.198 V | 1.199 V | 1.200 V |
 | output_load | VIN 0.45, 0.5, 0.6 V, 1 uA | 1.14 to 1.26 V | 1.198 V | 1.198 V | 1.198 V at 0.5 and 0.6 V, still recovering at 0.45 V |
-| efficiency | VIN 0.5 V, 1 uA | at least 18% | 22.7% | 20.8% | 21.4% |
-| load_regulation | 0 to 1 uA | at most 30 mV/uA | 0.04 to 0.32 | 1.64 to 2.03 | 0.04 and 0.08, none at 0.45 V |
-| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.5 mV | 8.8 mV | 7.7 mV |
-| noload_power | VIN 0.5 V | at most 15 uW | 5.30 uW | (5.81 uW) | (5.61 uW) |
-| loadstep_settle | 0 to 1 uA | at most 100 us | 0 to 34 us | 0 to 21 us | 12 and 31 us, none at 0.45 V |
+| efficiency | VIN 0.5 V, 1 uA | at least 18% | 22.9% | 20.8% | 21.5% |
+| load_regulation | 0 to 1 uA | at most 30 mV/uA | 0.11 to 0.42 | 0.38 to 0.80 | 1.26 and 1.53, none at 0.45 V |
+| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.3 mV | 8.6 mV | 7.6 mV |
+| noload_power | VIN 0.5 V | at most 15 uW | 5.27 uW | (5.81 uW) | (5.59 uW) |
+| loadstep_settle | 0 to 1 uA | at most 100 us | 0 to 35 us | 0 to 22 us | 10 and 31 us, none at 0.45 V |
 | loadstep_overshoots | 0 to 1 uA | at most 2 | 0 | 0 | 0, none at 0.45 V |
-| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 95 us | 98 us | 94 us |
-| startup_overshoot | same | at most 10% | 0.007% | 1.3% | 0.0001% |
-| device_voltage | same | at most 1.98 V | 1.53 V | 1.53 V | 1.48 V |
+| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 97 us | 99 us | 91 us |
+| startup_overshoot | same | at most 10% | 0.001% | 1.3% | 0.0007% |
+| device_voltage | same | at most 1.98 V | 1.52 V | 1.51 V | 1.48 V |
 | device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.65 V |
-| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 1.6 to 1.8% | 2.0 to 2.1% | 1.4% |
+| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 1.6 to 1.8% | 2.1 to 2.4% | 1.2 to 1.8% |
 | model_agreement, budget_loop_gain | VIN 0.5 V | 15 mV, 1.0% | no model | no model | no model |
-| stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | 1.198 V | 0.00004 V | 0.0009 V |
-| stretch_peak_efficiency | VIN 0.5 V, 1.5 uA | 40% (stretch) | 34.4% | | |
+| stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | 1.199 V | 0.00004 V | 0.0009 V |
+| stretch_peak_efficiency | VIN 0.5 V, 1.5 uA | 40% (stretch) | 34.5% | | |
 
 Mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V:
 
 | Row | Limit | Figure |
 |---|---|---|
-| output_noload_mismatch | 1.14 to 1.26 V | 1.191 to 1.202 V |
-| output_load_mismatch | 1.14 to 1.26 V | 1.191 to 1.202 V |
-| budget_divider | within 0.75%, 3 sigma | -0.29 to +0.32% |
-| budget_offset | within 2.0%, 3 sigma | -0.75 to +1.07% |
-| budget_load_regulation | at most 0.83%, 3 sigma | 0.05% |
-| budget_ripple | at most 0.42%, 3 sigma | 0.36% (VIN 0.6 V) |
+| output_noload_mismatch | 1.14 to 1.26 V | 1.193 to 1.205 V |
+| output_load_mismatch | 1.14 to 1.26 V | 1.192 to 1.205 V |
+| budget_divider | within 0.75%, 3 sigma | -0.28 to +0.21% |
+| budget_offset | within 2.0%, 3 sigma | -0.77 to +1.06% |
+| budget_load_regulation | at most 0.83%, 3 sigma | 0.12% |
+| budget_ripple | at most 0.42%, 3 sigma | 0.35% (VIN 0.6 V) |
 
 Blocks (the pump extracted, the others schematic):
 
@@ -89,17 +89,17 @@ Blocks (the pump extracted, the others schematic):
 | pump_pmos_off | at least 0.1 V | 0.157 V | 0.142 V | 0.163 V |
 | well_multiplication (0.5 uA) | at least 1.5 | 2.77 | 2.79 | 2.69 |
 | well_multiplication_high (1.5 uA) | at least 1.5 | 2.88 | 2.74 | 2.87 |
-| loss_line (VIN 0.5 V) | at most 0.85 uW | 0.80 uW | | |
+| loss_line (VIN 0.5 V) | at most 0.85 uW | 0.76 uW | | |
 | clkgen_boost_swing | at least 1.8 VIN | 1.89 | 1.87 | 1.82 |
-| clkgen_boost_margin | at least 5 ns | 12.1 ns | 9.4 ns | 5.7 ns |
-| clkgen_dead_time | at least 5 ns | 16.2 ns | 42.1 ns | 9.3 ns |
-| clkgen_device_voltage | at most 1.98 V | 0.98 V | 0.93 V | 1.16 V |
-| clkgen_power (VIN 0.5 V) | at most 0.5 uW | 0.723 uW, not met | | |
+| clkgen_boost_margin | at least 5 ns | 16.6 ns | 26.2 ns | 7.1 ns |
+| clkgen_dead_time | at least 5 ns | 16.1 ns | 42.2 ns | 9.3 ns |
+| clkgen_device_voltage | at most 1.98 V | 0.99 V | 0.93 V | 1.16 V |
+| clkgen_power (VIN 0.5 V) | at most 0.5 uW | 0.671 uW, not met | | |
 | ota_gain | at least 50 dB | 53.6 dB | 54.1 dB | 52.1 dB |
 | ota_supply | at most 100 nA | 93.5 nA | 91.1 nA | 95.8 nA |
 | ota_tail_headroom (VOUT 1.14 V) | at least 0.1 V | 0.236 V | 0.131 V | 0.364 V |
 | sink_strength (gate 0.8 V) | at least 2.7 uA | 29.8 uA | 26.4 uA | 32.7 uA |
-| trim_code4 | within 0.1% | 0.022% | 0.022% | 0.022% |
+| trim_code4 | within 0.1% | 0.016% | 0.015% | 0.016% |
 | trim steps | 0.8 to 1.2% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% |
 
 In the `signoff run signoff/wk_pump.toml` of `.ci/run`, the drawn pump core has zero DRC errors and matches LVS (66 devices and 13 ports). Its row pump_headroom gives 1.305 to 1.421 V against 1.26 V at its three corners on the extracted netlist with the schematic PNP; signoff does not count that as an extracted figure while the PNP has no layout, which it never will, so the row stands on signoff/pending with a reason that starts with "tool:". doc/wk_pump_layout.png shows the core.
@@ -111,10 +111,9 @@ The crossings of process, passives, supply and temperature are in doc/crossings.
 Every locked row is met at tt, slow_cold and fast_hot except the loaded rows at fast_hot, VIN 0.45 V, and the mismatch run meets its rows and budgets. Open, each with its figure in `signoff/pending`:
 
 - At fast_hot, VIN 0.45 V, the loaded output recovers from the load step with the pump's own time constant, because the pump's capacity there is about 1.34 uA against the 1.21 uA drawn, so the loaded rows have no settled figure. Nine variants are recorded; the one that settles halves the divider's current and brings back a slow startup tail at slow_cold.
-- clkgen_power is 0.723 uW against the project's 0.5 uW since the clock generator bench carries the drawn pump's boost capacitors; the loss line, which holds the same charge, is met.
+- clkgen_power is 0.671 uW against the project's 0.5 uW since the clock generator bench carries the drawn pump's boost capacitors; the loss line, which holds the same charge, is met.
 - The regulator takes 0.214 uA from VOUT at fast_hot against the 0.20 uA budgeted.
 - At the crossings pump_capacity misses by 0.2% (ff, cap high, 70 C) and clkgen_boost_swing by 0.1% (ff, 70 C, VIN 0.45 V); the six function crossings regulate.
-- `.ci/run` takes 36 minutes on 8 cores against the 30 minute aim.
 - The behavioural model, efficiency map and datasheet are not built, and neither are the model rows and the model's planted fault.
 
 Four faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).

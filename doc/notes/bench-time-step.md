@@ -35,8 +35,9 @@ function bench keeps 300 us, because slow_cold settles only after about 255 us f
 **CI time since the whole circuit starts at every corner.** With the kick transfer in the clock
 generator and the smaller OTA mirror, the `.ci/run` of commit be115cb on a clean clone took
 2163 s on 8 cores (1988 s of it in the wattkin spec runs), against 1615 s before and the
-30 minute aim. The slow_cold function run and the tt run at VIN 0.40 V now pump and regulate
-instead of sitting near 0 V. The user time of the whole run is 237 cpu minutes, which even a
-perfect packing on 8 cores would spread over 29.6 minutes. The startup runs settle within
-0.1 mV by 250 us at every corner (same CI run), which would save about one minute. The run stands
-on signoff/pending as ci_time.
+30 minute aim, in 237 cpu minutes. Two changes brought it down. The divider's ten poly devices
+became five (note "Divider units and simulation time"), which takes about 9% off every
+whole-circuit run. The written state now starts the sink's gate at its settled level, so the load
+and reference steps come at 75 us in place of 100 us, the load bench stops at 200 us in place of
+240 us and the startup bench at 250 us in place of 300 us. The `.ci/run` of commit 48f60cd on a
+clean clone took 1525 s on 8 cores, 1401 s of it in the wattkin spec runs.
