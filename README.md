@@ -113,7 +113,7 @@ Every locked row is met at tt, slow_cold and fast_hot except the loaded rows at 
 - At fast_hot, VIN 0.45 V, the loaded output recovers from the load step with the pump's own time constant, because the pump's capacity there is about 1.34 uA against the 1.21 uA drawn, so the loaded rows have no settled figure. Nine variants are recorded; the one that settles halves the divider's current and brings back a slow startup tail at slow_cold.
 - clkgen_power is 0.671 uW against the project's 0.5 uW since the clock generator bench carries the drawn pump's boost capacitors; the loss line, which holds the same charge, is met.
 - The regulator takes 0.214 uA from VOUT at fast_hot against the 0.20 uA budgeted.
-- At the crossings pump_capacity misses by 0.2% (ff, cap high, 70 C) and clkgen_boost_swing by 0.1% (ff, 70 C, VIN 0.45 V); the six function crossings regulate.
+- At the crossings pump_capacity misses by 0.2% (ff, cap high, 70 C); every other block row is met there and the six function crossings regulate.
 - The behavioural model, efficiency map and datasheet are not built, and neither are the model rows and the model's planted fault.
 
 Four faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
