@@ -2,12 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending model-bench
+.PHONY: sim test pytest signoff pending model-bench model-test
 
 sim:
 	$(SIGNOFF) sim signoff/wattkin.toml function --corner tt
 
-test: pytest gds
+test: pytest model-test gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
@@ -22,9 +22,15 @@ pending:
 	@cat signoff/pending
 
 model-bench:
-	@echo "model-bench: the behavioural model is not built yet" >&2; exit 1
+	$(PYTHON) -m wkmeas.model
 
-.PHONY: gds layout-png crossings
+# the model's self-checking bench in Icarus
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/wattkin_tb.vvp model/wattkin.sv model/wattkin_tb.sv
+	vvp -n build/model/wattkin_tb.vvp
+
+.PHONY: gds layout-png crossings efficiency-map
 
 gds:
 	$(PYTHON_EXE) layout/wk_pump.py
@@ -36,3 +42,16 @@ layout-png: gds
 # into doc/crossings.md
 crossings: gds
 	JOBS=$${JOBS:-8} crossings/run.sh
+
+# the model bench at each corner, then the model swept over VIN and load; writes
+# doc/efficiency_map.png, doc/efficiency_map.csv and benches/peak_points.sp
+efficiency-map: gds
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@mkdir -p build/map; rm -rf build/map/*; pids=""; \
+	for corner in tt slow_cold fast_hot; do \
+		$(SIGNOFF) sim signoff/wattkin.toml model --corner $$corner --samples 0 --out build/map/$$corner > build/map/$$corner.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid; done
+	$(PYTHON) model/efficiency_map.py > build/map/peak.txt && cat build/map/peak.txt
+

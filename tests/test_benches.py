@@ -228,3 +228,62 @@ def test_load_unsettled_after_step_keeps_noload_figures(tmp_path):
     assert result.returncode == 0
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == ["vout_noload_v", "pin_noload_uw", "divider_pct"]
     assert "still moving" in result.stderr
+
+
+# peak bench
+
+def peak_case(folder, points):
+    """points: (vin, load, input current, drift in V/s) for each simulated point"""
+    time = fine_time(120e-6)
+    with open(folder / "points.txt", "w") as handle:
+        handle.write("* point vin load\n")
+        for index, (vin, load, current, slope) in enumerate(points, start=1):
+            handle.write(f"{index} {vin} {load}\n")
+            columns = {
+                "time": time,
+                "v(vout)": 1.2 + slope * time + 0.002 * np.sin(2 * math.pi * time / PERIOD),
+                "v(vin_pin)": np.full_like(time, vin),
+                "i(vin_meter)": np.full_like(time, current),
+                "v(clk_pin)": np.full_like(time, vin),
+                "i(vclk_meter)": np.zeros_like(time),
+                "i(vload_meter)": np.full_like(time, load),
+            }
+            write_table(folder / f"peak_{index}.txt", columns)
+    write_schedule(folder / "schedule.txt", {"period": PERIOD, "stop": 120e-6, "window": 10e-6})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_peak_takes_the_best_point(tmp_path, order):
+    cases = [(0.45, 1.2e-6, 8e-6, 0.0), (0.5, 1.5e-6, 12e-6, 0.0)]
+    peak_case(tmp_path, [cases[index] for index in order])
+    figures = benches.peak(tmp_path)
+    first = 100 * 1.2 * 1.2e-6 / (0.45 * 8e-6)
+    second = 100 * 1.2 * 1.5e-6 / (0.5 * 12e-6)
+    assert figures["efficiency_pct"] == pytest.approx(max(first, second), rel=2e-3)
+    assert figures[f"point{order.index(0) + 1}_efficiency_pct"] == pytest.approx(first, rel=2e-3)
+
+
+def test_peak_skips_a_point_that_has_not_settled(tmp_path):
+    peak_case(tmp_path, [(0.45, 1.2e-6, 4e-6, 200.0), (0.5, 1.5e-6, 12e-6, 0.0)])
+    figures = benches.peak(tmp_path)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 1.2 * 1.5e-6 / (0.5 * 12e-6), rel=2e-3)
+    assert "point1_efficiency_pct" not in figures
+
+
+def test_peak_fails_when_no_point_settles(tmp_path):
+    peak_case(tmp_path, [(0.45, 1.2e-6, 8e-6, 200.0)])
+    with pytest.raises(MeasureError, match="still moving"):
+        benches.peak(tmp_path)
+
+
+def test_peak_points_garbled(tmp_path):
+    peak_case(tmp_path, [(0.45, 1.2e-6, 8e-6, 0.0)])
+    (tmp_path / "points.txt").write_text("1 0.45\n")
+    with pytest.raises(MeasureError, match="expected an index"):
+        benches.peak(tmp_path)
+    (tmp_path / "points.txt").write_text("* nothing\n")
+    with pytest.raises(MeasureError, match="no points"):
+        benches.peak(tmp_path)
+    (tmp_path / "points.txt").unlink()
+    with pytest.raises(MeasureError):
+        benches.peak(tmp_path)

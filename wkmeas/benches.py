@@ -11,6 +11,7 @@ from .signals import (
     period_means,
     period_ripple,
     read_pairs,
+    read_points,
     read_schedule,
     read_table,
     settling_time,
@@ -147,14 +148,26 @@ def function(folder):
 
 def peak(folder):
     sched = read_schedule(os.path.join(folder, "schedule.txt"), ["period", "stop", "window"])
-    names = ["v(vout)", "v(vin_pin)", "i(vin_meter)", "v(clk_pin)", "i(vclk_meter)", "i(vload_meter)"]
-    wave = read_table(os.path.join(folder, "peak.txt"), names)
-    time, vout = wave["time"], wave["v(vout)"]
     period, stop, window = sched["period"], sched["stop"], sched["window"]
-    _, means = period_means(time, vout, period, stop - 2 * DRIFT_PERIODS * period, stop)
-    _check_settled(means, "at the end of the run")
-    power_out = mean_power(time, vout, wave["i(vload_meter)"], stop - window, stop)
-    return {"efficiency_pct": efficiency_pct(power_out, _input_power(wave, stop - window, stop))}
+    points = read_points(os.path.join(folder, "points.txt"))
+    names = ["v(vout)", "v(vin_pin)", "i(vin_meter)", "v(clk_pin)", "i(vclk_meter)", "i(vload_meter)"]
+    figures, unsettled = {}, []
+    for index, vin, load in points:
+        wave = read_table(os.path.join(folder, f"peak_{index}.txt"), names)
+        time, vout = wave["time"], wave["v(vout)"]
+        _, means = period_means(time, vout, period, stop - 2 * DRIFT_PERIODS * period, stop)
+        try:
+            _check_settled(means, f"point {index} (VIN {vin} V, {load * 1e6:g} uA)")
+        except MeasureError as error:
+            unsettled.append(str(error))
+            continue
+        power_out = mean_power(time, vout, wave["i(vload_meter)"], stop - window, stop)
+        figures[f"point{index}_efficiency_pct"] = efficiency_pct(power_out, _input_power(wave, stop - window, stop))
+    if not figures:
+        raise MeasureError("; ".join(unsettled))
+    for message in unsettled:
+        print(f"note: {message}")
+    return {"efficiency_pct": max(figures.values()), **figures}
 
 
 BENCHES = {"load": load, "startup": startup, "refstep": refstep, "function": function, "peak": peak}

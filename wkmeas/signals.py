@@ -69,6 +69,28 @@ def read_schedule(path, required):
     return values
 
 
+def read_points(path):
+    """Lines of index, VIN and load; lines starting with * are comments."""
+    points = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, start=1):
+                fields = line.split()
+                if not fields or fields[0].startswith("*"):
+                    continue
+                if len(fields) != 3:
+                    raise MeasureError(f"{path}:{number}: expected an index, a VIN and a load")
+                try:
+                    points.append((int(fields[0]), float(fields[1]), float(fields[2])))
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: not a number") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not points:
+        raise MeasureError(f"{path}: no points")
+    return points
+
+
 def read_pairs(path):
     pairs = []
     try:
