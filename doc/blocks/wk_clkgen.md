@@ -1,0 +1,90 @@
+# Clock generator (wk_clkgen)
+
+wk_clkgen turns the 1 MHz clock at VIN swing into the pump's two non-overlapping phases P1 and P2 at VIN swing, and into four boosted lines that drive the pump's switch gates: B1 and B2, high only inside their phase, and B1N and B2N, their complements. Everything runs from VIN. A boost rail at about 1.9 VIN supplies the logic and the line drivers, and the final drivers of the phases work from VIN with boosted gates.
+
+| Port | Use |
+|---|---|
+| CLK | 1 MHz clock at VIN swing, about 1.1 pF of input load, most of it the start-up doubler's capacitor |
+| P1, P2 | pump phases at VIN swing |
+| B1, B2 | 0 to the rail, high only inside their phase |
+| B1N, B2N | complements of B1 and B2, resting at the rail |
+| VIN, VSS | supply and ground |
+
+## Operation
+
+Two doublers feed the rail. A small cross-coupled doubler on CLK and its complement starts it from VIN, since every gate in it sees only VIN. Once the phases swing, a doubler on P1 and P2 carries the load. Its clamps take their gates from small capacitors kicked by the other phase's pull-up signal, so they have most of a rail swing of drive. Each of its flying nodes has two transfers into the rail: one gated by the phase's BN line, which conducts only inside the B window, and a minimum one gated by the phase's kick node, which conducts whenever the final PMOS holds the phase up and so lifts the rail during start-up before any B window opens (design review, row S3).
+
+The clock enters the rail domain through a level shifter whose pull-up is sourced from the start-up doubler's node start2, so it works while the rail is still low. Each phase is requested by the clock and released only once the other phase's final NMOS gate is high, through 150 um of poly. The dead time thus comes from feedback between the phases, since a dead time made of gate delays spreads by two decades between the corners (design review, row R7). The final NMOS gate swings the whole rail. The final PMOS gate is a coupled node that rests at VIN and is kicked more than half of VIN below ground while its phase is high.
+
+A B window opens once a sense NMOS with the phase on its gate has discharged its node through 250 um of poly, so B rises after the phase. The window closes with the clock request, and the phase is held up until its B line has fallen, through 300 um of poly. At each B edge, B and BN first share their charge through a PMOS for about 10 ns, set by 300 um of poly in the late branch, and the drivers then finish the edge.
+
+## Equations
+
+The main doubler's two 5.9 pF flying capacitors each transfer once a period, so the rail is a source of 2 VIN behind 1/(2 f C_FLY), 85 kOhm:
+
+    V_RAIL = 2 VIN - I_RAIL / (2 f C_FLY)
+
+The rail's load at tt is about 0.7 uA, which leaves it about 0.07 V below 2 VIN (0.914 V in the clkgen bench at tt, with 0.49 V at the pin). The B lines swing the whole rail, and the pump's drive budget needs at least 1.8 VIN (design review, row G1), so the rail's load may not exceed 0.4 VIN f C_FLY, 1.06 uA at VIN 0.45 V. Leakage at ff and 70 C is what approaches that bound.
+
+Every coulomb that the rail delivers is drawn twice from VIN, so
+
+    P_RAIL = 2 VIN I_RAIL = 2 VIN V_RAIL f C_SWITCHED
+
+about 0.9 uW for each pF switched on the rail at tt. The B lines are the largest part, 120 to 170 fF a line with the drawn pump's boost capacitors, wiring and coupling. A complete share halves what the rail supplies to a line at each edge.
+
+Two rows bound the timing. clkgen_dead_time is the smaller of the two gaps between the phases, and clkgen_boost_margin the smallest gap between a B edge and the edges of its phase, since a switch boosted outside its phase conducts backward.
+
+## Sizes
+
+| Device | Size | Reason |
+|---|---|---|
+| clock inverter | pfet_01v8_lvt 4/0.35 um, nfet_01v8_lvt 12/0.5 um | sized for ss, 0 C, where an NMOS with VIN on its gate carries a thousandth of its boosted current |
+| start-up doubler capacitors | cap_mim_m3_1 23 x 23 um | |
+| start-up doubler switches | nfet_01v8_lvt 8/0.5 um, pfet_01v8_lvt 4/0.35 um | l 0.5 gives the most NMOS current per um at VGS = VIN, and a PMOS at l 0.5 would transfer four times less at ss, stalling the start-up near 0.6 V |
+| main doubler capacitors | cap_mim_m3_1 54 x 54 um, 5.9 pF | |
+| main doubler clamps | nfet_01v8_lvt 3/0.5 um, gates kicked through 3.2 um squares | |
+| main doubler transfers | pfet_01v8_lvt 1/0.5 um on BN, 0.42/0.5 um on the kick | the smallest kick transfer carries the few uA that start-up needs |
+| rail capacitor | cap_mim_m3_1 30 x 30 um | |
+| final PMOS | four pfet_01v8_lvt 3/0.35 um, 12 um in all | carries the flying capacitors' initial 18 uA, so the phase passes 90% of VIN within 10 ns at ss, 0 C |
+| final PMOS coupling | cap_mim_m3_1 10 x 10 um | five times the PMOS gate, for about 1.7 VIN of drive |
+| final NMOS | nfet_01v8_lvt 4/0.5 um | with the rail on its gate it pulls the phase down in about 5 ns at ss, 0 C |
+| share switch | pfet_01v8_lvt 2/0.5 um | |
+| B and BN drivers | pfet_01v8_lvt 1.2/0.5 um, nfet_01v8_lvt 0.7/0.5 um | |
+| logic | 0.42 um devices, PMOS at l 0.5, NMOS at l 0.15 | at l 0.35 the PMOS leakage at VSG = 0 outweighs their smaller gates |
+| delay poly | res_xhigh_po_0p35, 150 um (request), 250 um (window), 300 um (hold), 300 um (late branch) | the poly sets the dead time and the margins at fast_hot |
+| clamp diodes | diode_pw2nd_05v5, 0.25 um2, on the six poly ends | keep a node that sees only gates or a PMOS drain within a junction drop of ground during a Newton step |
+
+The clamp diodes are there for the simulator as much as for the silicon. The kit's res_xhigh_po turns its resistance negative above about 1300 V across 150 um, and a Newton step that flings an unclamped poly end that far lands on a branch with a negative resistor, after which the transient runs away (note "Newton steps that fling a poly resistor's end"). On window1_r and window2_r the diodes are also the antenna diodes that a long poly into a gate needs.
+
+The MIM capacitors add up to about 8000 um2, most of it the main doubler. The NMOS with their body at VIN (the start-up doubler, the clamps and their keepers) sit in a p-well at VIN inside a deep n-well tied to the rail. Those junctions and the MIM bottom-plate parasitics are not in the schematic, and the block is not drawn yet.
+
+## Measured
+
+The figures below come from the `.ci/run` of commit 48f60cd on a clean clone, from its `signoff run signoff/wattkin.toml`. The clkgen bench runs the schematic of the clock generator from VIN ramping from 0 over 10 us, at the corner of each column, and measures the last whole period, 39 to 40 us. It loads the B and BN lines as the drawn pump does: the pump's boost capacitors onto their gate nodes, the top level's 30 fF a line, and the extracted pump's wiring to ground and between the lines. Each flying capacitor stand-in is held at 2 VIN through 100 kOhm only while B1 or B2 is up. Ratios to VIN use the VIN at the pin.
+
+| Row or figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| clkgen_boost_swing, smallest B or BN swing over VIN | at least 1.8 | 1.894 | 1.866 | 1.823 |
+| clkgen_boost_margin | at least 5 ns | 16.57 ns | 26.19 ns | 7.11 ns |
+| clkgen_dead_time | at least 5 ns | 16.06 ns | 42.20 ns | 9.32 ns |
+| clkgen_device_voltage | at most 1.98 V | 0.986 V | 0.934 V | 1.164 V |
+| clkgen_power, VIN 0.5 V | at most 0.5 uW | 0.671 uW, not met | | |
+| power at the corner's VIN, no row | | | 0.650 uW | 2.23 uW |
+| rail | | 0.914 V | 0.806 V | 1.054 V |
+| lowest final NMOS gate over VIN | | 1.78 | 1.72 | 1.71 |
+| P1 rise and fall, 10 to 90% | | 0.70 ns, 0.90 ns | 1.21 ns, 1.72 ns | 0.58 ns, 0.66 ns |
+| B1 rise and fall, 10 to 90% | | 20.1 ns, 15.1 ns | 40.7 ns, 31.4 ns | 13.4 ns, 9.6 ns |
+| B1 high | | 422 ns | 363 ns | 461 ns |
+| first B1 pulse above 1.5 VIN, from the start of the ramp | | 13.1 us | 38.3 us | 11.1 us |
+
+The tightest margin is B1N's return to the rail before P1 falls at fast_hot (7.11 ns). In the same run the planted fault short_hold_poly, the phase 1 hold poly at a tenth of its length, did not apply. Its patch still expects the former 250 um hold poly, so signoff reported an error on it and ended the wattkin configuration in SIGNOFF FAIL. clkgen_boost_margin was therefore not shown to catch that fault in this run.
+
+The start-up figure of this bench does not prove that the whole circuit starts. The bench also starts the generator without the kick transfer at slow_cold, where the whole circuit locks, so the function bench at slow_cold is the test of start-up (datasheet "Wattkin regulated charge pump", section "Whole circuit").
+
+## Not met
+
+- clkgen_power is 0.671 uW at tt against the specification's 0.5 uW (signoff/pending). The bench's B lines carry the drawn pump's boost capacitors, wiring and coupling, 120 to 170 fF a line, and the B line drivers take most of the rail's 0.7 uA. The generator met the row at 0.487 uW on the bench's earlier, lighter stand-in. Three changes were tried, and the longer share is kept (note "Clock generator power", section "Longer share on the drawn pump's load"). The loss line, which carries the same boost charge through the extracted pump, is met at 0.760 uW against 0.85 uW.
+- At the crossing ff, 70 C, VIN 0.45 V, clkgen_boost_swing is 1.798 against 1.8 (`make crossings`, schematic, document "Crossings", section "Block benches"). B1N swings 0.793 V with the cell at about 0.44 V, where the rail's leakage approaches the bound of the equation above.
+- The clkgen bench does not reproduce the pump's load on the rail during start-up (signoff/pending, clkgen_bench_load).
+- At VIN 0.40 V and 0.5 uA the whole circuit does not start at slow_cold or fast_hot (signoff/pending, stretch_low_vin). That row is a goal beyond the specification.
+- The power at fast_hot, 2.23 uW at VIN 0.6 V, is mostly leakage of the final PMOS, which rests at VSG = 0, and of the logic on the rail. No row limits it, and the efficiency at fast_hot carries it.
