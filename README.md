@@ -115,7 +115,7 @@ Every locked row is met at tt, slow_cold and fast_hot except the loaded rows at 
 - The regulator takes 0.214 uA from VOUT at fast_hot against the 0.20 uA budgeted.
 - At the crossings pump_capacity misses by 0.2% (ff, cap high, 70 C) and clkgen_boost_swing by 0.1% (ff, 70 C, VIN 0.45 V); the six function crossings regulate.
 - `.ci/run` takes 36 minutes on 8 cores against the 30 minute aim.
-- The behavioural model, efficiency map and datasheet are not built, and neither are the model rows and the model's planted fault.
+- The behavioural model and the efficiency map are not built, and neither are the model rows and the model's planted fault. The datasheet has a first cut without them.
 
 Four faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
 
@@ -126,7 +126,7 @@ Two commands on a fresh machine:
     make sim     # the function bench at the typical corner, prints VOUT
     make test    # the measurement tests, the layout, then signoff run on every configuration, then the pending list
 
-The project needs `signoff`, the machine's sign-off command, with ngspice, the sky130A kit under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make gds` writes build/gds/wk_pump.gds, `make layout-png` redraws doc/wk_pump_layout.png, and `make crossings` runs the crossings outside CI (doc/crossings.md).
+The project needs `signoff`, the machine's sign-off command, with ngspice, the sky130A kit under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make gds` writes build/gds/wk_pump.gds, `make layout-png` redraws doc/wk_pump_layout.png, and `make crossings` runs the crossings outside CI (doc/crossings.md). `python3 doc/plots.py build/signoff/wattkin` redraws the datasheet's plots from the run folder of a `signoff run signoff/wattkin.toml`, and needs matplotlib, which CI does not install.
 
 ## Layout of the repository
 
@@ -139,4 +139,4 @@ The project needs `signoff`, the machine's sign-off command, with ngspice, the s
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the crossings configuration and its runner, outside CI |
 | tests/ | tests of wkmeas, their cases, and the planted faults |
-| doc/ | the design review table, the crossings, the layout picture and the notes on design failures |
+| doc/ | the datasheet, the block notes, the script of the datasheet's plots, the design review table, the crossings, the layout picture and the notes on design failures |

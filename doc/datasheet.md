@@ -1,0 +1,221 @@
+# Wattkin regulated charge pump
+
+Wattkin is a regulated charge pump for SKY130 that lifts a single photovoltaic cell, 0.45 to 0.6 V, to a 1.2 V rail within 5% for the power-management unit of a duty-cycled sensor node. It carries up to 1 uA of load from 0 to 70 C. A four-stage cross-coupled pump runs at full strength from a free-running 1 MHz clock, and the regulation is in parallel with the load. An OTA compares a third of VOUT with a 0.4 V reference and drives a sink NMOS that draws current out of the n-well of the last stage's PMOS devices. The p+ sources on the stage-4 flying nodes, that n-well and the substrate form a vertical PNP, so the charge that the sink takes from the flying nodes is about three times its own current, and the pump's excess is returned to ground before it reaches VOUT. The clock is never gated.
+
+Every pump switch takes its gate from a boost node. The clock generator doubles its own supply to a rail of about 1.9 VIN and drives four boosted lines: B1 and B2, high inside their phase, and their complements B1N and B2N. Each recharge NMOS and each transfer PMOS therefore has close to 2 VIN of gate drive even at ss, 0 C.
+
+## Block diagram
+
+```
+                CLK (1 MHz, VIN swing)
+                 |
+                 v
+ VIN --+----> wk_clkgen ---- P1, P2 --------->+-------------------------------+
+       |      rail 1.9 VIN   B1, B2 --------->| wk_pump                       |
+       |                     B1N, B2N ------->| four stages, 2.91 pF a branch |-----+----> VOUT
+       +------------------------------------->| stage 1 input                 |     |
+       |                                      | X4A  X4B      NW4      GATE   |     |
+       |                                      +--|----|--------|--------^-----+     |
+       |                                       wk_pnp: emitters, base   |           |
+       |                                       collector to VSS         |           |
+       |                                                                |           |
+       |                      VREF 0.4 V ---> INN                       |           |
+       |                     IBIAS 50 nA ---> wk_ota (from VOUT)   OUT -+           |
+       +------------------------------------> start-up hold (from VIN)  |           |
+                                              INP <--- FB ---+          +- 2.2 pF --+
+                                                             |                      |
+                                                          wk_divider <--------------+
+                                                          T2 T1 T0
+```
+
+The OTA runs from VOUT and its start-up hold from VIN, and the 2.2 pF Miller capacitor joins GATE to VOUT. The pump and its sink are drawn as the pump core. The PNP is the pump's own well and is never drawn. The clock generator, OTA and divider exist as schematics.
+
+| Block | Note |
+|---|---|
+| wk_clkgen | [Clock generator](blocks/wk_clkgen.md) |
+| wk_pump | [Charge pump core](blocks/wk_pump.md) |
+| wk_pnp | [Stage-4 parasitic PNP](blocks/wk_pnp.md) |
+| wk_ota | [Error amplifier and start-up hold](blocks/wk_ota.md) |
+| wk_divider | [Feedback divider](blocks/wk_divider.md) |
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| VIN | supply | 0.45 to 0.6 V | the photovoltaic cell |
+| VSS | ground | 0 V | |
+| CLK | input | 1 MHz, VIN swing | free-running clock, never gated, about 1.1 pF of load |
+| VREF | input | 0.4 V | reference |
+| IBIAS | bias | 50 nA sunk out of the pin | bias of the OTA, drawn from VOUT |
+| T2, T1, T0 | input | static, strapped to VOUT or VSS | trim code with T2 as the most significant bit, code 4 (T2 high) untrimmed |
+| VOUT | output | 1.2 V | the regulated rail |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max |
+|---|---|---|---|
+| VIN | 0.45 V | 0.5 V | 0.6 V |
+| Temperature | 0 C | 27 C | 70 C |
+| Load current | 0 | | 1 uA |
+| Load capacitance | 20 pF | | 100 pF |
+| CLK frequency | | 1 MHz | |
+
+The benches feed VIN from the cell through 1 kOhm with 1 nF at the pin, CLK through 1 kOhm, and VREF through 10 kOhm. The IBIAS sink is an nfet_01v8 mirror of 1/4 um devices fed by 50 nA. The load is a current sink with the compliance of a real one.
+
+The trim changes VOUT by about +1.0% a code, rising with the code. Code 0 gives -3.8% and code 7 +3.2% against code 4. Every whole-circuit figure below is at code 4.
+
+## Corners and runs
+
+| Corner | Process | Resistors and capacitors | Temperature | VIN |
+|---|---|---|---|---|
+| tt | tt | typical | 27 C | 0.5 V |
+| slow_cold | ss | high | 0 C | 0.45 V |
+| fast_hot | ff | low | 70 C | 0.6 V |
+
+A row that names VIN levels runs each of them at the corner's process, passives and temperature. The drawn pump core has its own configuration (signoff/wk_pump.toml), whose slow and fast corners take the low MIM corner, where the pump is weakest: slow_cold_cap_low (ss, low passives, 0 C, 0.45 V) and fast_hot_cap_low (ff, low passives, 70 C, 0.6 V).
+
+Every figure in the tables below, except the crossings, comes from the `.ci/run` of commit 48f60cd on a clean clone, which ran `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` through `make test`, at the corner of each column. The Bench column names the deck under benches/ that made the figure. The whole-circuit benches (function, startup, load, refstep and peak) simulate the drawn pump core on its extracted netlist beside the schematics of the PNP, the clock generator, the OTA and the divider. signoff labels such figures "on the schematic", since schematic blocks are present, and the tables below call them "extracted pump". Block figures name their own view. No figure comes from the behavioural model, which is not built. The function and startup benches start from zero. The load, refstep and peak benches start from a written settled state and check that the output has settled before their step. The waveforms of this run were not kept in the project.
+
+## Whole circuit
+
+All whole-circuit figures are from the extracted pump with the other blocks' schematics. A row with VIN levels gives its figures in the order of the levels.
+
+| Row | Condition | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|
+| function_tt | power-up, 1 uA, 100 pF, VIN 0.5 V | 1.14 to 1.26 V | 1.1984 V | | | function |
+| function | power-up, 1 uA, 100 pF, corner's VIN | 1.14 to 1.26 V | 1.1984 V | 1.1989 V | 1.1985 V | function |
+| output_noload | no load, VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.1980, 1.1981, 1.1983 V | 1.1986, 1.1986, 1.1987 V | 1.1995, 1.1997, 1.1999 V | load |
+| output_load | 1 uA, VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.1985, 1.1979, 1.1982 V | 1.1978, 1.1980, 1.1983 V | pending, 1.1984, 1.1984 V | load |
+| efficiency | VIN 0.5 V, 1 uA, clock generator and drivers counted | at least 18% | 22.9% | 20.8% | 21.5% | load |
+| load_regulation | 0 to 1 uA, VIN 0.45, 0.5, 0.6 V | at most 30 mV/uA | 0.42, 0.20, 0.11 | 0.80, 0.60, 0.38 | pending, 1.26, 1.53 | load |
+| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.3 mV | 8.6 mV | 7.6 mV | load |
+| noload_power | VIN 0.5 V, no load | at most 15 uW | 5.27 uW | (5.81 uW) | (5.59 uW) | load |
+| loadstep_settle | 0 to 1 uA, 100 pF, within 2%, VIN 0.45, 0.5, 0.6 V | at most 100 us | 35, 17, 0 us | 22, 0, 0 us | pending, 31, 10 us | load |
+| loadstep_overshoots | same | at most 2 | 0, 0, 0 | 0, 0, 0 | pending, 0, 0 | load |
+| startup_settle | VIN step 0 to 0.45 V, 20 pF, no load, within 2% | at most 150 us | 97 us | 99 us | 91 us | startup |
+| startup_overshoot | same | at most 10% | 0.001% | 1.3% | 0.001% | startup |
+| device_voltage | same, largest voltage across a device terminal pair | at most 1.98 V | 1.52 V | 1.51 V | 1.47 V | startup |
+| device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.65 V | startup |
+| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA, overshoot of the clock-period mean | at most 20% | 1.58 to 1.79% | 2.09 to 2.35% | 1.21 to 1.84% | refstep |
+
+Figures in parentheses have no row at that corner, because the specification states noload_power at the typical corner. At the load step the settling time is counted from the step to the last clock period outside 2% of the final value, and an overshoot is a change of side of the clock-period mean outside a dead band of 0.2% of the final value. The startup bench at fast_hot steps VIN to 0.45 V, as the row states. In the run of device_voltage_high, with the step to 0.6 V, it settles in 80 us.
+
+The function bench records its power-up as well. From the start of the 10 us ramp of VIN, the output settles within 2% in 139, 186 and 114 us at tt, slow_cold and fast_hot, with 2.3, 2.9 and 2.9% of overshoot, into 100 pF with 1 uA.
+
+The load bench prints the efficiency at every VIN, although only VIN 0.5 V has a row:
+
+| VIN | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 0.45 V | 31.0% | 28.7% | no settled figure |
+| 0.5 V | 22.9% | 20.8% | 21.5% |
+| 0.6 V | 14.0% | 12.7% | 13.5% |
+
+Noise was not simulated. No bench runs a .noise analysis, so this datasheet gives no noise figure.
+
+## Mismatch
+
+The mismatch run is the load bench at tt with ten fixed-seed samples at each of VIN 0.45 and 0.6 V, on the extracted pump with schematic blocks. The budget rows split the 5% window into shares and judge the mean and 3 sigma of each share over the samples at each VIN. Over both VIN levels, the output rows give the lowest and highest sample, and the budget rows the lowest mean less 3 sigma and the highest mean plus 3 sigma.
+
+| Row | Limit | Figure |
+|---|---|---|
+| output_noload_mismatch | 1.14 to 1.26 V | 1.193 to 1.205 V |
+| output_load_mismatch | 1.14 to 1.26 V | 1.192 to 1.205 V |
+| budget_divider, FB against a third of VOUT | within 0.75%, 3 sigma | -0.28 to +0.21% |
+| budget_offset, VREF against FB, referred to the output | within 2.0%, 3 sigma | -0.77 to +1.06% |
+| budget_load_regulation, output change from 0 to 1 uA | at most 0.83%, 3 sigma | -0.05 to +0.12% |
+| budget_ripple, half the ripple at 1 uA | at most 0.42%, 3 sigma | 0.17 to 0.35% |
+
+The finite-gain share, budget_loop_gain, comes from the behavioural model (section "Behavioural model").
+
+## Blocks
+
+The block rows of the project, from the same run. The pump and loss benches simulate the extracted pump core with the schematic PNP, which signoff labels "on the schematic". The clkgen, ota and trim benches simulate the schematics of their blocks. The devices bench simulates the kit's devices alone. Each block's note gives the bench's conditions and its other figures.
+
+| Row | Condition | Limit | tt | slow_cold | fast_hot | Bench, view |
+|---|---|---|---|---|---|---|
+| pump_open | VIN 0.45 V, 1.2 uA, sink off | at least 1.30 V | 1.421 V | 1.472 V | 1.313 V | pump, extracted |
+| pump_capacity | VIN 0.5 V, into 1.2 V, sink off | at most 2.1 uA | 1.881 uA | 2.094 uA | 1.661 uA | pump, extracted |
+| pump_backward | VIN 0.45 V, phases stopped, VOUT 1.2 V | at most 0.05 uA | 0.0002 uA | 0.00004 uA | 0.0070 uA | pump, extracted |
+| pump_rest_level | VAUX above VOUT at the open point, VIN 0.45 V | at least 0.1 V | 0.194 V | 0.181 V | 0.195 V | pump, extracted |
+| pump_nmos_off | largest VGS of an off recharge NMOS, VIN 0.45 V | at most 0.05 V | 0.023 V | 0.041 V | 0.009 V | pump, extracted |
+| pump_pmos_off | smallest reverse bias of an off transfer PMOS, VIN 0.45 V | at least 0.1 V | 0.157 V | 0.142 V | 0.163 V | pump, extracted |
+| well_multiplication | 0.5 uA of sink current, corner's VIN | at least 1.5 | 2.77 | 2.79 | 2.69 | pump, extracted |
+| well_multiplication_high | 1.5 uA of sink current, corner's VIN | at least 1.5 | 2.88 | 2.74 | 2.87 | pump, extracted |
+| loss_line | VIN 0.5 V, output held at 1.2 V, sink off | at most 0.85 uW | 0.760 uW | | | loss, extracted |
+| sink_strength | gate 0.8 V, drain 0.7 V | at least 2.7 uA | 29.8 uA | 26.4 uA | 32.7 uA | devices, kit devices |
+| clkgen_boost_swing | smallest B or BN swing over VIN | at least 1.8 | 1.894 | 1.866 | 1.823 | clkgen, schematic |
+| clkgen_boost_margin | smallest gap between a B edge and its phase's edges | at least 5 ns | 16.57 ns | 26.19 ns | 7.11 ns | clkgen, schematic |
+| clkgen_dead_time | smaller gap between the phases | at least 5 ns | 16.06 ns | 42.20 ns | 9.32 ns | clkgen, schematic |
+| clkgen_device_voltage | largest voltage across a device | at most 1.98 V | 0.986 V | 0.934 V | 1.164 V | clkgen, schematic |
+| clkgen_power | VIN 0.5 V, charge into the flying capacitors excluded | at most 0.5 uW | 0.671 uW, pending | | | clkgen, schematic |
+| ota_gain | OUT at the sink's gate for 1 uA | at least 50 dB | 53.6 dB | 54.1 dB | 52.1 dB | ota, schematic |
+| ota_supply | released, tail and bias | at most 100 nA | 93.5 nA | 91.1 nA | 95.8 nA | ota, schematic |
+| ota_tail_headroom | VOUT 1.14 V | at least 0.1 V | 0.236 V | 0.131 V | 0.364 V | ota, schematic |
+| trim_code4 | ratio at code 4 against one third | within 0.1% | 0.015% | 0.015% | 0.016% | trim, schematic |
+| trim_step_min | smallest step between neighbouring codes | at least 0.8% | 0.945% | 0.945% | 0.944% | trim, schematic |
+| trim_step_max | largest step between neighbouring codes | at most 1.2% | 1.067% | 1.067% | 1.066% | trim, schematic |
+
+The drawn pump core's own row, from `signoff run signoff/wk_pump.toml` on the extracted core with the schematic PNP, at VIN 0.45 V:
+
+| Row | Condition | Limit | tt | slow_cold_cap_low | fast_hot_cap_low |
+|---|---|---|---|---|---|
+| pump_headroom | VIN 0.45 V, 1.2 uA, sink off | at least 1.26 V | 1.421 V | 1.305 V | 1.313 V |
+
+The row is met at every corner and stands on signoff/pending as a tool item (section "Not met"). In the same run the drawn core has no DRC violation, matches LVS in 66 devices and 13 ports, and covers 23747 um2.
+
+## Behavioural model
+
+The behavioural model is a real-number model of the pump's slow- and fast-switching limits and of the loop. It is not built. The model bench (`make -s model-bench`) is listed in the configuration, but it only reports that the model is missing and exits non-zero, so no model row has been run in CI and none has a figure. The efficiency map over VIN and load also comes from the model and is not drawn yet. Until then the peak bench runs one fixed point (tt, VIN 0.5 V, 1.5 uA).
+
+| Row | Compares | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| model_agreement | model output against the transistors, VIN 0.5 V, 1 uA | at most 15 mV | model bench not yet run in CI | model bench not yet run in CI | model bench not yet run in CI |
+| budget_loop_gain | finite loop gain error from the closed-loop gain expression, worst over VIN and load, VIN 0.5 V | at most 1.0% | model bench not yet run in CI | model bench not yet run in CI | model bench not yet run in CI |
+| model_open_agreement | defined with the model | not yet in the specification | model bench not yet run in CI | model bench not yet run in CI | model bench not yet run in CI |
+| model_efficiency_agreement | defined with the model | not yet in the specification | model bench not yet run in CI | model bench not yet run in CI | model bench not yet run in CI |
+| pump_output_resistance | defined with the model | not yet in the specification | model bench not yet run in CI | model bench not yet run in CI | model bench not yet run in CI |
+
+## Goals beyond the specification
+
+| Row | Condition | Goal | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|
+| stretch_low_vin | power-up, VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V | 1.199 V | 0.00004 V, does not start | 0.0009 V, does not start | function |
+| stretch_peak_efficiency | VIN 0.5 V, 1.5 uA | at least 40% | 34.5% | | | peak |
+
+Both goals are missed, and both stand on signoff/pending.
+
+## Plots
+
+The plots are drawn by doc/plots.py from the run folder of the same `signoff run signoff/wattkin.toml` (extracted pump with schematic blocks). The first two take the load bench's settled figures at no load and at 1 uA. The VOUT axis spans a few mV, well inside the 1.14 to 1.26 V window. At fast_hot, VIN 0.45 V, the loaded output has no settled figure.
+
+![Output against load](output_load.png)
+
+![Output against VIN](output_vin.png)
+
+The power-up is the function bench at each corner. VIN ramps from 0 to the corner's VIN in 10 us, with 1 uA and 100 pF on VOUT. GATE starts on the hold's replica, steps at the release and then settles at the sink's working level.
+
+![Power-up](powerup.png)
+
+The load step is the load bench, 0 to 1 uA at 75 us into 100 pF, as clock-period means of VOUT. fast_hot at VIN 0.45 V is still recovering at the end of the run.
+
+![Load step](loadstep.png)
+
+## Not met
+
+Every locked row is met at tt, slow_cold and fast_hot except those below, and the mismatch run meets its rows and budgets. Each item stands on signoff/pending with the figure given here.
+
+| Item | Figure |
+|---|---|
+| output_load, load_regulation, loadstep_settle, loadstep_overshoots at fast_hot, VIN 0.45 V | After the load step the output falls to 1.146 V and is still moving 3.92 mV per 10 us at the end of the run (1.197 V at 200 us), so none of the four rows has a figure there. The pump's capacity at 1.2 V is about 1.34 uA against the 1.21 uA drawn, and the output recovers with the pump's own time constant, re-entering the 2% band about 76 us after the step. Nine variants are recorded. The one that settles halves the divider's current and fails startup_settle at slow_cold. |
+| clkgen_power | 0.671 uW at tt against 0.5 uW, since the bench's boost stand-in carries the drawn pump's gate capacitors. The loss line, which holds the same boost charge, is 0.760 uW against 0.85 uW. |
+| model_agreement, budget_loop_gain | No figure, since the behavioural model is not built. |
+| pump_headroom | Met at 1.305 to 1.421 V against 1.26 V, but signoff counts wk_pnp, which is never drawn, as a layout not drawn yet and does not judge the row on the extracted netlist. |
+| crossings | pump_capacity is 2.104 uA against 2.1 uA at ff, cap high, 70 C, VIN 0.5 V, and clkgen_boost_swing 1.798 against 1.8 at ff, 70 C, VIN 0.45 V. The six function crossings regulate. These come from `make crossings`, outside CI (document "Crossings"). |
+| clkgen_bench_load | The clock generator bench does not reproduce the pump's load on the rail during start-up. The function bench at slow_cold covers it. |
+| regulator_current | At fast_hot the OTA draws 95.8 nA and the divider 117.7 nA, 0.214 uA from VOUT against the 0.20 uA budgeted. tt gives 0.194 uA and slow_cold 0.178 uA. |
+| behavioural_model, efficiency_map, fault_model_figure | Not built. The planted fault that moves a model figure comes with the model. |
+| stretch_low_vin, stretch_peak_efficiency | See section "Goals beyond the specification". |
+| ci_time | signoff/pending records 2163 s for the `.ci/run` of commit be115cb against the 30 minute aim. The run of commit 48f60cd above took 1525 s. |
+| datasheet | This is the first cut. The model rows and the efficiency map follow the model. |
+
+The run above also ended the wattkin configuration in SIGNOFF FAIL rather than OPEN, for a reason that is not on signoff/pending. The planted fault short_hold_poly did not apply, because its patch still expects the 250 um phase 1 hold poly that is now 300 um long, so signoff could not show that clkgen_boost_margin catches it. The other two planted faults of the configuration, and the one of the wk_pump configuration, were caught.
