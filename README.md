@@ -114,7 +114,6 @@ Every locked row is met at tt, slow_cold and fast_hot except the loaded rows at 
 - clkgen_power is 0.671 uW against the project's 0.5 uW since the clock generator bench carries the drawn pump's boost capacitors; the loss line, which holds the same charge, is met.
 - The regulator takes 0.214 uA from VOUT at fast_hot against the 0.20 uA budgeted.
 - At the crossings pump_capacity misses by 0.2% (ff, cap high, 70 C); every other block row is met there and the six function crossings regulate.
-- The behavioural model, efficiency map and datasheet are not built, and neither are the model rows and the model's planted fault.
 
 Four faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
 
@@ -125,7 +124,7 @@ Two commands on a fresh machine:
     make sim     # the function bench at the typical corner, prints VOUT
     make test    # the measurement tests, the layout, then signoff run on every configuration, then the pending list
 
-The project needs `signoff`, the machine's sign-off command, with ngspice, the sky130A kit under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make gds` writes build/gds/wk_pump.gds, `make layout-png` redraws doc/wk_pump_layout.png, and `make crossings` runs the crossings outside CI (doc/crossings.md).
+The project needs `signoff`, the machine's sign-off command, with ngspice, the sky130A kit under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make gds` writes build/gds/wk_pump.gds, `make layout-png` redraws doc/wk_pump_layout.png, and `make crossings` runs the crossings outside CI (doc/crossings.md). `python3 doc/plots.py build/signoff/wattkin` redraws the datasheet's plots from the run folder of a `signoff run signoff/wattkin.toml`, and needs matplotlib, which CI does not install.
 
 ## Layout of the repository
 
@@ -138,4 +137,4 @@ The project needs `signoff`, the machine's sign-off command, with ngspice, the s
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the crossings configuration and its runner, outside CI |
 | tests/ | tests of wkmeas, their cases, and the planted faults |
-| doc/ | the design review table, the crossings, the layout picture and the notes on design failures |
+| doc/ | the datasheet, the block notes, the script of the datasheet's plots, the design review table, the crossings, the layout picture and the notes on design failures |
