@@ -44,7 +44,7 @@ crossings: gds
 	JOBS=$${JOBS:-8} crossings/run.sh
 
 # the model bench at each corner, then the model swept over VIN and load; writes
-# doc/efficiency_map.png, doc/efficiency_map.csv and benches/peak_points.sp
+# doc/efficiency_map.png and benches/peak_points.sp
 efficiency-map: gds
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	@mkdir -p build/map; rm -rf build/map/*; pids=""; \

@@ -20,15 +20,15 @@ option reltol=1e-3 nodedamping=1
 set wr_singlescale
 set wr_vecnames
 echo "period 1e-6" > schedule.txt
-echo "stop 120e-6" >> schedule.txt
+echo "stop 150e-6" >> schedule.txt
 echo "window 10e-6" >> schedule.txt
 echo "* point vin load" > points.txt
 foreach index $peak_index
   alterparam point_vin = $peak_vin[$index]
   alterparam point_load = $peak_load[$index]
   reset
-  tran 5n 120u
-  wrdata peak_$index.txt v(vout) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
+  tran 5n 150u
+  wrdata peak_{$index}.txt v(vout) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
   echo "$index $peak_vin[$index] $peak_load[$index]" >> points.txt
 end
 .endc

@@ -1,4 +1,4 @@
-# writes doc/efficiency_map.png, doc/efficiency_map.csv and benches/peak_points.sp from the model
+# writes doc/efficiency_map.png and benches/peak_points.sp from the model
 # bench's parameters of each corner (build/map/CORNER, made by make efficiency-map)
 import math
 import sys
@@ -17,7 +17,7 @@ from wkmeas.model import run_model  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 VIN = np.round(np.arange(0.45, 0.6001, 0.01), 3)
 LOAD = np.round(np.arange(0.0, 2.0001e-6, 0.1e-6), 10)
-PEAK_POINTS = 3
+PEAK_POINTS = 2
 # the peak bench takes only points where the sink still draws this much from the well, so that the
 # loop holds the output there with the gain that the load bench sees
 PEAK_MIN_WELL_A = 0.2e-6
@@ -61,15 +61,6 @@ def main():
     maps, sources, wells = {}, {}, {}
     for corner in CORNERS:
         sources[corner], maps[corner], wells[corner] = sweep(corner, ROOT / "build/map" / corner / "sweep")
-
-    # table
-    lines = ["corner,vin_v,load_ua,efficiency_pct"]
-    for corner in CORNERS:
-        for i, vin in enumerate(VIN):
-            for j, load in enumerate(LOAD):
-                value = maps[corner][i, j]
-                lines.append(f"{corner},{vin:.2f},{load * 1e6:.1f},{'' if np.isnan(value) else f'{value:.2f}'}")
-    (ROOT / "doc/efficiency_map.csv").write_text("\n".join(lines) + "\n")
 
     # plot
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(11, 3.6), sharey=True, constrained_layout=True)

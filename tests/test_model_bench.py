@@ -119,7 +119,7 @@ def test_circuit_efficiency_and_output(tmp_path):
 
 def test_circuit_still_moving_fails(tmp_path):
     circuit_table(tmp_path / "circuit.txt", slope_v_per_s=2e-3 / 10e-6)
-    with pytest.raises(MeasureError, match="still moving"):
+    with pytest.raises(model.Unsettled, match="still moving"):
         model.circuit_figures(tmp_path / "circuit.txt")
 
 

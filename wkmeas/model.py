@@ -128,6 +128,10 @@ def pump_parameters(capacity_a, well_mult, c_fly, vin):
     return r_out, r_cts, multiplication
 
 
+class Unsettled(MeasureError):
+    """The whole circuit ran but its output had not settled; the figures that rest on it are left out."""
+
+
 def circuit_figures(path):
     names = ["v(vout)", "v(vin_pin)", "i(vin_meter)", "v(clk_pin)", "i(vclk_meter)", "i(vload_meter)"]
     wave = read_table(path, names)
@@ -136,7 +140,7 @@ def circuit_figures(path):
     _, means = period_means(time, vout, PERIOD_S, stop - 2 * DRIFT_PERIODS * PERIOD_S, stop)
     moved = drift(means, DRIFT_PERIODS)
     if moved > DRIFT_LIMIT_V:
-        raise MeasureError(f"{path}: output still moving, {1e3 * moved:.2f} mV between the last two groups of {DRIFT_PERIODS} periods")
+        raise Unsettled(f"{path}: output still moving, {1e3 * moved:.2f} mV between the last two groups of {DRIFT_PERIODS} periods")
     start = stop - WINDOW_S
     power_in = mean_power(time, wave["v(vin_pin)"], wave["i(vin_meter)"], start, stop)
     power_in += mean_power(time, wave["v(clk_pin)"], wave["i(vclk_meter)"], start, stop)
@@ -184,23 +188,30 @@ def read_model(path, count):
     return rows
 
 
-def measure(folder, root, header, netlist, temp_c, vin):
+def measure(folder, root, header, netlist, temp_c, vin, report=print):
+    """Runs the blocks, the model and the whole circuit; figures go to report as soon as they stand,
+    so the block figures are judged even when the whole circuit does not settle."""
     if abs(vin - 0.5) > 1e-6:
         raise MeasureError(f"the model bench runs at VIN 0.5 V, not {vin}")
 
     def simulate(name, deck, params=()):
         return run_deck(folder, name, compose_deck(Path(root) / deck, header, netlist, root, params), root)
 
+    def publish(figures):
+        for name, value in figures.items():
+            report(f"{name} = {value:.6g}")
+
+    # blocks
     fly_w, fly_l = flying_size(netlist)
     blocks = parse_values(simulate("blocks", "benches/model_blocks.sp", [("fly_w", fly_w), ("fly_l", fly_l)]),
                           ["c_fly_pf", "divider_ua"], "blocks")
     gate, current = read_sweep(Path(folder) / "sink.txt")
     sink_slope, sink_gate = sink_law(gate, current, temp_c)
-
     pump = parse_values(simulate("pump", "benches/pump.sp"), ["pump_capacity_ua_050", "pump_open_v_045", "well_mult_05u"], "pump")
     ota = parse_values(simulate("ota", "benches/ota.sp"), ["ota_gain_db", "ota_gate_v", "ota_supply_na"], "ota")
     loss = parse_values(simulate("loss", "benches/loss.sp"), ["loss_uw"], "loss")
 
+    # parameters
     r_out, r_cts, multiplication = pump_parameters(1e-6 * pump["pump_capacity_ua_050"], pump["well_mult_05u"],
                                                    1e-12 * blocks["c_fly_pf"], vin)
     params = {
@@ -210,26 +221,7 @@ def measure(folder, root, header, netlist, temp_c, vin):
         "I_REG": 1e-9 * ota["ota_supply_na"] + 1e-6 * blocks["divider_ua"], "P_LOSS": 1e-6 * loss["loss_uw"],
     }
     (Path(folder) / "params.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
-
-    points = [(vin, MODEL_LOAD_A, 1), (OPEN_VIN_V, OPEN_LOAD_A, 0)]
-    points += [(level, load, 1) for level in LOOP_VIN_V for load in LOOP_LOAD_A]
-    rows = run_model(folder, root, params, points)
-    regulated, open_loop, grid = rows[0], rows[1], rows[2:]
-
-    simulate("circuit", "benches/model_circuit.sp")
-    vout_circuit, efficiency_circuit = circuit_figures(Path(folder) / "circuit.txt")
-
-    efficiency_model = 100 * regulated["efficiency"]
-    return {
-        "model_error_mv": 1e3 * abs(regulated["vout"] - vout_circuit),
-        "loop_gain_pct": max(100 * (row["a_cl"] - 1) for row in grid),
-        "model_open_error_mv": 1e3 * abs(open_loop["vout"] - pump["pump_open_v_045"]),
-        "model_efficiency_error_pct": efficiency_model - efficiency_circuit,
-        "vout_model_v": regulated["vout"],
-        "vout_circuit_v": vout_circuit,
-        "open_model_v": open_loop["vout"],
-        "efficiency_model_pct": efficiency_model,
-        "efficiency_circuit_pct": efficiency_circuit,
+    publish({
         "r_out_mohm": 1e-6 * r_out,
         "r_cts_kohm": 1e-3 * r_cts,
         "well_mult": multiplication,
@@ -237,7 +229,31 @@ def measure(folder, root, header, netlist, temp_c, vin):
         "c_fly_pf": blocks["c_fly_pf"],
         "i_reg_ua": 1e6 * params["I_REG"],
         "p_loss_uw": loss["loss_uw"],
-    }
+    })
+
+    # model
+    points = [(vin, MODEL_LOAD_A, 1), (OPEN_VIN_V, OPEN_LOAD_A, 0)]
+    points += [(level, load, 1) for level in LOOP_VIN_V for load in LOOP_LOAD_A]
+    rows = run_model(folder, root, params, points)
+    regulated, open_loop, grid = rows[0], rows[1], rows[2:]
+    efficiency_model = 100 * regulated["efficiency"]
+    publish({
+        "loop_gain_pct": max(100 * (row["a_cl"] - 1) for row in grid),
+        "model_open_error_mv": 1e3 * abs(open_loop["vout"] - pump["pump_open_v_045"]),
+        "open_model_v": open_loop["vout"],
+        "vout_model_v": regulated["vout"],
+        "efficiency_model_pct": efficiency_model,
+    })
+
+    # whole circuit
+    simulate("circuit", "benches/model_circuit.sp")
+    vout_circuit, efficiency_circuit = circuit_figures(Path(folder) / "circuit.txt")
+    publish({
+        "model_error_mv": 1e3 * abs(regulated["vout"] - vout_circuit),
+        "model_efficiency_error_pct": efficiency_model - efficiency_circuit,
+        "vout_circuit_v": vout_circuit,
+        "efficiency_circuit_pct": efficiency_circuit,
+    })
 
 
 def main():
@@ -250,12 +266,15 @@ def main():
         return 2
     root = Path(__file__).resolve().parent.parent
     try:
-        figures = measure(folder, root, header, netlist, temp_c, vin)
+        measure(folder, root, header, netlist, temp_c, vin, report=lambda line: print(line, flush=True))
+    except Unsettled as error:
+        # the simulations ran, so the block and model figures above stand; the rows of the whole
+        # circuit find no figure and fail
+        print(f"wkmeas model: {error}; model_error_mv and model_efficiency_error_pct not printed", file=sys.stderr)
+        return 0
     except MeasureError as error:
         print(f"wkmeas model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

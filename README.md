@@ -4,6 +4,8 @@ Wattkin is a regulated charge pump for SKY130 that lifts a single photovoltaic c
 
 Every pump switch takes its gate from a boost node. The clock generator doubles its own supply (the rail, about 1.8 VIN) and drives four boosted lines, B1 and B2 high inside their phase and B1N and B2N their complements, so each recharge NMOS and each transfer PMOS sees close to 2 VIN of gate drive even at ss, 0 C.
 
+The [datasheet](doc/datasheet.md) gives the pins, operating conditions, every row with its figure at each corner and the main curves. The [behavioural model](doc/model.md) and its efficiency map, and the design notes of the five blocks under doc/blocks/, stand beside it.
+
 ## Block diagram
 
 ```
@@ -42,7 +44,7 @@ The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives 
 
 ## Results
 
-The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of commit 48f60cd in 1525 s on 8 cores; figures that signoff does not print for a failed run (the loaded rows) are read from the same run's measurement logs. Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step and peak benches start from a written settled state and check that it has settled; the function and startup benches start from zero. The behavioural model is not built, so no figure comes from it.
+The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of commit 48f60cd in 1525 s on 8 cores; figures that signoff does not print for a failed run (the loaded rows) are read from the same run's measurement logs. Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step and peak benches start from a written settled state and check that it has settled; the function and startup benches start from zero. The model rows come from the model bench at each corner in the `make efficiency-map` run of commit 4b1090c (build/map); the model itself and its rows are described in doc/model.md. The peak efficiency comes from `signoff sim signoff/wattkin.toml peak --corner tt` on the two points of the model's map in benches/peak_points.sp.
 
 Whole circuit (limits from the specification):
 
@@ -62,9 +64,10 @@ Whole circuit (limits from the specification):
 | device_voltage | same | at most 1.98 V | 1.52 V | 1.51 V | 1.48 V |
 | device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.65 V |
 | stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 1.6 to 1.8% | 2.1 to 2.4% | 1.2 to 1.8% |
-| model_agreement, budget_loop_gain | VIN 0.5 V | 15 mV, 1.0% | no model | no model | no model |
+| model_agreement (model bench) | VIN 0.5 V, 1 uA | at most 15 mV | 1.72 mV | 1.36 mV | 1.15 mV |
+| budget_loop_gain (model) | VIN 0.45 to 0.6 V, 0 to 1 uA | at most 1.0% | 0.157% | 0.104% | 0.426% |
 | stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | 1.199 V | 0.00004 V | 0.0009 V |
-| stretch_peak_efficiency | VIN 0.5 V, 1.5 uA | 40% (stretch) | 34.5% | | |
+| stretch_peak_efficiency | the map's two best tt points | 40% (stretch) | 34.1% at VIN 0.49 V, 1.4 uA | | |
 
 Mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V:
 
@@ -115,7 +118,7 @@ Every locked row is met at tt, slow_cold and fast_hot except the loaded rows at 
 - The regulator takes 0.214 uA from VOUT at fast_hot against the 0.20 uA budgeted.
 - At the crossings pump_capacity misses by 0.2% (ff, cap high, 70 C); every other block row is met there and the six function crossings regulate.
 
-Four faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
+Five faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); one flying capacitor drawn at half its area in the pump's layout (pump_output_resistance, a model row, fails at fast_hot); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
 
 ## Use
 
@@ -124,7 +127,7 @@ Two commands on a fresh machine:
     make sim     # the function bench at the typical corner, prints VOUT
     make test    # the measurement tests, the layout, then signoff run on every configuration, then the pending list
 
-The project needs `signoff`, the machine's sign-off command, with ngspice, the sky130A kit under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make gds` writes build/gds/wk_pump.gds, `make layout-png` redraws doc/wk_pump_layout.png, and `make crossings` runs the crossings outside CI (doc/crossings.md). `python3 doc/plots.py build/signoff/wattkin` redraws the datasheet's plots from the run folder of a `signoff run signoff/wattkin.toml`, and needs matplotlib, which CI does not install.
+The project needs `signoff`, the machine's sign-off command, with ngspice, Icarus Verilog (iverilog and vvp, for the model), the sky130A kit under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make gds` writes build/gds/wk_pump.gds, `make layout-png` redraws doc/wk_pump_layout.png, and `make crossings` runs the crossings outside CI (doc/crossings.md). `make model-test` runs the model's self-checking bench, `make efficiency-map` runs the model bench at each corner and redraws doc/efficiency_map.png and benches/peak_points.sp (it needs matplotlib, which it installs where it is missing), and `python3 doc/plots.py build/signoff/wattkin` redraws the datasheet's plots from the run folder of a `signoff run signoff/wattkin.toml`, and needs matplotlib, which CI does not install.
 
 ## Layout of the repository
 
@@ -137,4 +140,5 @@ The project needs `signoff`, the machine's sign-off command, with ngspice, the s
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the crossings configuration and its runner, outside CI |
 | tests/ | tests of wkmeas, their cases, and the planted faults |
-| doc/ | the datasheet, the block notes, the script of the datasheet's plots, the design review table, the crossings, the layout picture and the notes on design failures |
+| model/ | the behavioural model, its Icarus testbench, the evaluation top that the model bench drives and the efficiency map script |
+| doc/ | the datasheet, the model, the efficiency map, the block notes, the script of the datasheet's plots, the design review table, the crossings, the layout picture and the notes on design failures |

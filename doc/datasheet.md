@@ -74,7 +74,7 @@ The trim changes VOUT by about +1.0% a code, rising with the code. Code 0 gives 
 
 A row that names VIN levels runs each of them at the corner's process, passives and temperature. The drawn pump core has its own configuration (signoff/wk_pump.toml), whose slow and fast corners take the low MIM corner, where the pump is weakest: slow_cold_cap_low (ss, low passives, 0 C, 0.45 V) and fast_hot_cap_low (ff, low passives, 70 C, 0.6 V).
 
-Every figure in the tables below, except the crossings, comes from the `.ci/run` of commit 48f60cd on a clean clone, which ran `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` through `make test`, at the corner of each column. The Bench column names the deck under benches/ that made the figure. The whole-circuit benches (function, startup, load, refstep and peak) simulate the drawn pump core on its extracted netlist beside the schematics of the PNP, the clock generator, the OTA and the divider. signoff labels such figures "on the schematic", since schematic blocks are present, and the tables below call them "extracted pump". Block figures name their own view. No figure comes from the behavioural model, which is not built. The function and startup benches start from zero. The load, refstep and peak benches start from a written settled state and check that the output has settled before their step. The waveforms of this run were not kept in the project.
+Every figure in the tables below, except the crossings, the model rows and the peak efficiency, comes from the `.ci/run` of commit 48f60cd on a clean clone, which ran `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` through `make test`, at the corner of each column. The Bench column names the deck under benches/ that made the figure. The whole-circuit benches (function, startup, load, refstep and peak) simulate the drawn pump core on its extracted netlist beside the schematics of the PNP, the clock generator, the OTA and the divider. signoff labels such figures "on the schematic", since schematic blocks are present, and the tables below call them "extracted pump". Block figures name their own view. The model rows come from the model bench (section "Behavioural model"). The function and startup benches start from zero. The load, refstep and peak benches start from a written settled state and check that the output has settled before their step. The waveforms of this run were not kept in the project.
 
 ## Whole circuit
 
@@ -165,24 +165,30 @@ The row is met at every corner and stands on signoff/pending as a tool item (sec
 
 ## Behavioural model
 
-The behavioural model is a real-number model of the pump's slow- and fast-switching limits and of the loop. It is not built. The model bench (`make -s model-bench`) is listed in the configuration, but it only reports that the model is missing and exits non-zero, so no model row has been run in CI and none has a figure. The efficiency map over VIN and load also comes from the model and is not drawn yet. Until then the peak bench runs one fixed point (tt, VIN 0.5 V, 1.5 uA).
+A real-number SystemVerilog model of the pump's slow- and fast-switching limits, the sink with its PNP and the loop stands in model/wattkin.sv, and [its note](model.md) gives its equations, ports and parameters. The model bench takes the parameters from the block benches at each corner, runs the model, and runs the whole circuit at VIN 0.5 V and 1 uA for comparison. The figures below come from the model bench in the `make efficiency-map` run of commit 4b1090c (`signoff sim signoff/wattkin.toml model --samples 0` at each corner, extracted pump with schematic blocks). The model's own figures are from the model, and the comparisons set it against the same corner's transistors.
 
 | Row | Compares | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| model_agreement | model output against the transistors, VIN 0.5 V, 1 uA | at most 15 mV | model bench not yet run in CI | model bench not yet run in CI | model bench not yet run in CI |
-| budget_loop_gain | finite loop gain error from the closed-loop gain expression, worst over VIN and load, VIN 0.5 V | at most 1.0% | model bench not yet run in CI | model bench not yet run in CI | model bench not yet run in CI |
-| model_open_agreement | defined with the model | not yet in the specification | model bench not yet run in CI | model bench not yet run in CI | model bench not yet run in CI |
-| model_efficiency_agreement | defined with the model | not yet in the specification | model bench not yet run in CI | model bench not yet run in CI | model bench not yet run in CI |
-| pump_output_resistance | defined with the model | not yet in the specification | model bench not yet run in CI | model bench not yet run in CI | model bench not yet run in CI |
+| model_agreement | model output against the whole circuit, VIN 0.5 V, 1 uA | at most 15 mV | 1.72 mV | 1.36 mV | 1.15 mV |
+| budget_loop_gain | finite loop gain error from the closed-loop gain expression, worst over VIN 0.45 to 0.6 V and 0 to 1 uA | at most 1.0% | 0.157% | 0.104% | 0.426% |
+| model_open_agreement | open-loop model against the pump bench, VIN 0.45 V, 1.2 uA | at most 50 mV (project) | 0.34 mV | 32.8 mV | 1.79 mV |
+| model_efficiency_agreement | model efficiency less the whole circuit's, VIN 0.5 V, 1 uA | -3 to +3 points (project) | -0.88 | -0.74 | -0.88 |
+| pump_output_resistance | R_OUT from the pump bench | 0.619 to 0.792 MOhm (project) | 0.691 | 0.621 | 0.783 |
+
+The model's efficiency map over VIN and load at each corner:
+
+![Efficiency map](efficiency_map.png)
+
+Its highest points lie at the edge of the pump's capacity, where the sink is almost off: 37.9% at VIN 0.46 V and 1.4 uA at tt, 39.5% at 0.46 V and 1.6 uA at slow_cold and 29.7% at 0.54 V and 1.7 uA at fast_hot (model). The peak bench simulates the two best tt points at which the sink and PNP still draw at least 0.2 uA from the stage-4 flying nodes, because closer to the edge the loop recovers too slowly to settle in the bench.
 
 ## Goals beyond the specification
 
 | Row | Condition | Goal | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
 | stretch_low_vin | power-up, VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V | 1.199 V | 0.00004 V, does not start | 0.0009 V, does not start | function |
-| stretch_peak_efficiency | VIN 0.5 V, 1.5 uA | at least 40% | 34.5% | | | peak |
+| stretch_peak_efficiency | the map's two best tt points: VIN 0.49 V, 1.4 uA and 0.53 V, 1.7 uA | at least 40% | 34.1% (33.4% at the second point) | | | peak |
 
-Both goals are missed, and both stand on signoff/pending.
+Both goals are missed, and both stand on signoff/pending. The peak figure comes from `signoff sim signoff/wattkin.toml peak --corner tt` on the tree of this datasheet (extracted pump with schematic blocks), with the points that `make efficiency-map` wrote into benches/peak_points.sp.
 
 ## Plots
 
@@ -200,6 +206,10 @@ The load step is the load bench, 0 to 1 uA at 75 us into 100 pF, as clock-period
 
 ![Load step](loadstep.png)
 
+The drawn pump core (layout/wk_pump.py, drawn by layout/plot.py from build/gds/wk_pump.gds):
+
+![Drawn pump core](wk_pump_layout.png)
+
 ## Not met
 
 Every locked row is met at tt, slow_cold and fast_hot except those below, and the mismatch run meets its rows and budgets. Each item stands on signoff/pending with the figure given here.
@@ -208,14 +218,10 @@ Every locked row is met at tt, slow_cold and fast_hot except those below, and th
 |---|---|
 | output_load, load_regulation, loadstep_settle, loadstep_overshoots at fast_hot, VIN 0.45 V | After the load step the output falls to 1.146 V and is still moving 3.92 mV per 10 us at the end of the run (1.197 V at 200 us), so none of the four rows has a figure there. The pump's capacity at 1.2 V is about 1.34 uA against the 1.21 uA drawn, and the output recovers with the pump's own time constant, re-entering the 2% band about 76 us after the step. Nine variants are recorded. The one that settles halves the divider's current and fails startup_settle at slow_cold. |
 | clkgen_power | 0.671 uW at tt against 0.5 uW, since the bench's boost stand-in carries the drawn pump's gate capacitors. The loss line, which holds the same boost charge, is 0.760 uW against 0.85 uW. |
-| model_agreement, budget_loop_gain | No figure, since the behavioural model is not built. |
 | pump_headroom | Met at 1.305 to 1.421 V against 1.26 V, but signoff counts wk_pnp, which is never drawn, as a layout not drawn yet and does not judge the row on the extracted netlist. |
-| crossings | pump_capacity is 2.104 uA against 2.1 uA at ff, cap high, 70 C, VIN 0.5 V, and clkgen_boost_swing 1.798 against 1.8 at ff, 70 C, VIN 0.45 V. The six function crossings regulate. These come from `make crossings`, outside CI (document "Crossings"). |
+| crossings | pump_capacity is 2.104 uA against 2.1 uA at ff, cap high, 70 C, VIN 0.5 V. Every other block row and the six function crossings are met. These come from the third `make crossings` run, outside CI (document "Crossings"). |
 | clkgen_bench_load | The clock generator bench does not reproduce the pump's load on the rail during start-up. The function bench at slow_cold covers it. |
 | regulator_current | At fast_hot the OTA draws 95.8 nA and the divider 117.7 nA, 0.214 uA from VOUT against the 0.20 uA budgeted. tt gives 0.194 uA and slow_cold 0.178 uA. |
-| behavioural_model, efficiency_map, fault_model_figure | Not built. The planted fault that moves a model figure comes with the model. |
 | stretch_low_vin, stretch_peak_efficiency | See section "Goals beyond the specification". |
-| ci_time | signoff/pending records 2163 s for the `.ci/run` of commit be115cb against the 30 minute aim. The run of commit 48f60cd above took 1525 s. |
-| datasheet | This is the first cut. The model rows and the efficiency map follow the model. |
 
-The run above also ended the wattkin configuration in SIGNOFF FAIL rather than OPEN, for a reason that is not on signoff/pending. The planted fault short_hold_poly did not apply, because its patch still expects the 250 um phase 1 hold poly that is now 300 um long, so signoff could not show that clkgen_boost_margin catches it. The other two planted faults of the configuration, and the one of the wk_pump configuration, were caught.
+In the run above the planted fault short_hold_poly did not apply, because its patch still named the former 250 um hold poly, so that run ended the wattkin configuration in SIGNOFF FAIL. The patch now names the 300 um poly. Under it, the faults stage of `signoff run signoff/wattkin.toml --only faults` (tree of commit 762d9d5) gave a clkgen_boost_margin of -4.46 ns at tt and -7.06 ns at fast_hot and no figure at slow_cold, so the row fails; that faults stage was stopped before its other items finished.

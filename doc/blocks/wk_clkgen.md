@@ -77,14 +77,13 @@ The figures below come from the `.ci/run` of commit 48f60cd on a clean clone, fr
 | B1 high | | 422 ns | 363 ns | 461 ns |
 | first B1 pulse above 1.5 VIN, from the start of the ramp | | 13.1 us | 38.3 us | 11.1 us |
 
-The tightest margin is B1N's return to the rail before P1 falls at fast_hot (7.11 ns). In the same run the planted fault short_hold_poly, the phase 1 hold poly at a tenth of its length, did not apply. Its patch still expects the former 250 um hold poly, so signoff reported an error on it and ended the wattkin configuration in SIGNOFF FAIL. clkgen_boost_margin was therefore not shown to catch that fault in this run.
+The tightest margin is B1N's return to the rail before P1 falls at fast_hot (7.11 ns). In the same run the planted fault short_hold_poly, the phase 1 hold poly at a tenth of its length, did not apply, because its patch still named the former 250 um poly. With the patch redrawn for 300 um, the faults stage of `signoff run signoff/wattkin.toml --only faults` (tree of commit 762d9d5) gave a margin of -4.46 ns at tt and -7.06 ns at fast_hot and no figure at slow_cold, so clkgen_boost_margin catches it; that faults stage was stopped before its other items finished.
 
 The start-up figure of this bench does not prove that the whole circuit starts. The bench also starts the generator without the kick transfer at slow_cold, where the whole circuit locks, so the function bench at slow_cold is the test of start-up (datasheet "Wattkin regulated charge pump", section "Whole circuit").
 
 ## Not met
 
 - clkgen_power is 0.671 uW at tt against the specification's 0.5 uW (signoff/pending). The bench's B lines carry the drawn pump's boost capacitors, wiring and coupling, 120 to 170 fF a line, and the B line drivers take most of the rail's 0.7 uA. The generator met the row at 0.487 uW on the bench's earlier, lighter stand-in. Three changes were tried, and the longer share is kept (note "Clock generator power", section "Longer share on the drawn pump's load"). The loss line, which carries the same boost charge through the extracted pump, is met at 0.760 uW against 0.85 uW.
-- At the crossing ff, 70 C, VIN 0.45 V, clkgen_boost_swing is 1.798 against 1.8 (`make crossings`, schematic, document "Crossings", section "Block benches"). B1N swings 0.793 V with the cell at about 0.44 V, where the rail's leakage approaches the bound of the equation above.
 - The clkgen bench does not reproduce the pump's load on the rail during start-up (signoff/pending, clkgen_bench_load).
 - At VIN 0.40 V and 0.5 uA the whole circuit does not start at slow_cold or fast_hot (signoff/pending, stretch_low_vin). That row is a goal beyond the specification.
 - The power at fast_hot, 2.23 uW at VIN 0.6 V, is mostly leakage of the final PMOS, which rests at VSG = 0, and of the logic on the rail. No row limits it, and the efficiency at fast_hot carries it.

@@ -83,12 +83,11 @@ The figures below come from the `.ci/run` of commit 48f60cd on a clean clone, fr
 |---|---|---|---|
 | budget_offset | load | within 2.0%, 3 sigma | -0.77 to +1.06% |
 
-After the release GATE falls by 13 to 62 mV before the output reaches its target, and the hold re-arms to VIN once VOUT falls to zero. budget_loop_gain, the finite-gain share, is computed by the behavioural model, which is not built, so it has no figure.
+After the release GATE falls by 13 to 62 mV before the output reaches its target, and the hold re-arms to VIN once VOUT falls to zero. budget_loop_gain, the finite-gain share, comes from the behavioural model with this OTA's gain: 0.157%, 0.104% and 0.426% at tt, slow_cold and fast_hot against 1.0% (model bench in the `make efficiency-map` run of commit 4b1090c, document "Behavioural model").
 
 ## Not met
 
 - The regulator takes 0.214 uA from VOUT at fast_hot, 95.8 nA of it in the OTA and 117.7 nA in the divider, against the 0.2 uA budgeted (signoff/pending, regulator_current). The OTA has no static branch left after the release.
 - At fast_hot, VIN 0.45 V, the output recovers from the 0 to 1 uA load step with the pump's own time constant and is still moving at the end of the load bench (signoff/pending, output_load). Of nine variants of the OTA, the divider and the Miller capacitor, the one that settles halves the divider's current, and it gives the slow_cold power-up a slow tail past the specification's 150 us (note "Slow recovery from the load step at fast_hot, VIN 0.45 V"). A pair with less gate capacitance and a release sense sized to match it is the remaining lever on the OTA's side.
-- budget_loop_gain has no figure until the behavioural model exists.
 - The mirror is smaller than the design review asked for (see Sizes). The offset budget is met.
 - The keeper mirror of 1/4 um devices sets most of the release threshold's mismatch, about 12% of the keeper current.
