@@ -27,7 +27,7 @@ model-bench:
 # the model's self-checking bench in Icarus
 model-test:
 	@mkdir -p build/model
-	iverilog -g2012 -o build/model/wattkin_tb.vvp model/wattkin.sv model/wattkin_tb.sv
+	iverilog -g2012 -o build/model/wattkin_tb.vvp model/wattkin_checks.sv model/wattkin.sv model/wattkin_tb.sv
 	vvp -n build/model/wattkin_tb.vvp
 
 .PHONY: gds layout-png crossings efficiency-map

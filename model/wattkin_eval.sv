@@ -15,6 +15,8 @@ module wattkin_eval #(
   parameter real DIVIDER = 1.0 / 3.0
 );
 
+  import wattkin_checks::*;
+
   real vin, iload;
   logic regulate;
   real vout, i_well, v_gate, p_in, efficiency, a_cl;
@@ -25,18 +27,6 @@ module wattkin_eval #(
     .I_SINK_REF(I_SINK_REF), .V_GATE_REF(V_GATE_REF), .N_SINK(N_SINK), .TEMP_C(TEMP_C),
     .I_REG(I_REG), .P_LOSS(P_LOSS), .VREF(VREF), .DIVIDER(DIVIDER)
   ) model (.*);
-
-  // an all-ones exponent is inf or NaN
-  function automatic bit finite(real value);
-    logic [63:0] bits;
-    bits = $realtobits(value);
-    return bits[62:52] != 11'h7ff;
-  endfunction
-
-  // $isunknown on a concatenation misreads known bits in Icarus 13, so each flag is tested alone
-  function automatic bit known(logic value);
-    return value === 1'b0 || value === 1'b1;
-  endfunction
 
   initial begin
     string points_name, out_name, line, word;

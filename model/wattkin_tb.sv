@@ -1,5 +1,7 @@
 module wattkin_tb;
 
+  import wattkin_checks::*;
+
   localparam real A_CL_OPEN = 1e12;
 
   real vin, iload;
@@ -19,18 +21,6 @@ module wattkin_tb;
     .efficiency(fast_efficiency), .a_cl(fast_a_cl), .fast_limit(fast_fast_limit),
     .in_regulation(fast_in_regulation)
   );
-
-  // an all-ones exponent is inf or NaN
-  function automatic bit finite(real value);
-    logic [63:0] bits;
-    bits = $realtobits(value);
-    return bits[62:52] != 11'h7ff;
-  endfunction
-
-  // $isunknown on a concatenation misreads known bits in Icarus 13, so each flag is tested alone
-  function automatic bit known(logic value);
-    return value === 1'b0 || value === 1'b1;
-  endfunction
 
   task automatic check(string name, bit ok, string detail);
     if (ok) passed++;

@@ -153,7 +153,7 @@ def run_model(folder, root, params, points):
     (folder / "points.txt").write_text("".join(f"{vin:.6g} {load:.6g} {regulate}\n" for vin, load, regulate in points))
     build = ["iverilog", "-g2012", "-o", "eval.vvp"]
     build += [f"-Pwattkin_eval.{name}={value:.9g}" for name, value in params.items()]
-    build += [str(Path(root) / "model/wattkin.sv"), str(Path(root) / "model/wattkin_eval.sv")]
+    build += [str(Path(root) / "model" / name) for name in ("wattkin_checks.sv", "wattkin.sv", "wattkin_eval.sv")]
     for command in (build, ["vvp", "-n", "eval.vvp", "+points=points.txt", "+out=model.txt"]):
         try:
             done = subprocess.run(command, cwd=folder, capture_output=True, text=True)

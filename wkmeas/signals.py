@@ -69,44 +69,38 @@ def read_schedule(path, required):
     return values
 
 
-def read_points(path):
-    """Lines of index, VIN and load; lines starting with * are comments."""
-    points = []
+def _read_rows(path, width, expected, empty):
+    """Lines of width fields each, as (line number, fields); lines starting with * are comments."""
+    rows = []
     try:
         with open(path) as handle:
             for number, line in enumerate(handle, start=1):
                 fields = line.split()
                 if not fields or fields[0].startswith("*"):
                     continue
-                if len(fields) != 3:
-                    raise MeasureError(f"{path}:{number}: expected an index, a VIN and a load")
-                try:
-                    points.append((int(fields[0]), float(fields[1]), float(fields[2])))
-                except ValueError:
-                    raise MeasureError(f"{path}:{number}: not a number") from None
+                if len(fields) != width:
+                    raise MeasureError(f"{path}:{number}: expected {expected}")
+                rows.append((number, fields))
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
-    if not points:
-        raise MeasureError(f"{path}: no points")
+    if not rows:
+        raise MeasureError(f"{path}: {empty}")
+    return rows
+
+
+def read_points(path):
+    """Lines of index, VIN and load."""
+    points = []
+    for number, fields in _read_rows(path, 3, "an index, a VIN and a load", "no points"):
+        try:
+            points.append((int(fields[0]), float(fields[1]), float(fields[2])))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
     return points
 
 
 def read_pairs(path):
-    pairs = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, start=1):
-                fields = line.split()
-                if not fields or fields[0].startswith("*"):
-                    continue
-                if len(fields) != 2:
-                    raise MeasureError(f"{path}:{number}: expected two node names")
-                pairs.append((fields[0].lower(), fields[1].lower()))
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    if not pairs:
-        raise MeasureError(f"{path}: no terminal pairs")
-    return pairs
+    return [(first.lower(), second.lower()) for _, (first, second) in _read_rows(path, 2, "two node names", "no terminal pairs")]
 
 
 def _check_window(time, start, stop, period):
