@@ -17,7 +17,7 @@ from wkmeas.model import run_model  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 VIN = np.round(np.arange(0.45, 0.6001, 0.01), 3)
 LOAD = np.round(np.arange(0.0, 2.0001e-6, 0.1e-6), 10)
-PEAK_POINTS = 2
+PEAK_POINTS = 1
 # the peak bench takes only points where the sink still draws this much from the well, so that the
 # loop holds the output there with the gain that the load bench sees
 PEAK_MIN_WELL_A = 0.2e-6

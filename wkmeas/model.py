@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -207,9 +208,16 @@ def measure(folder, root, header, netlist, temp_c, vin, report=print):
                           ["c_fly_pf", "divider_ua"], "blocks")
     gate, current = read_sweep(Path(folder) / "sink.txt")
     sink_slope, sink_gate = sink_law(gate, current, temp_c)
-    pump = parse_values(simulate("pump", "benches/pump.sp"), ["pump_capacity_ua_050", "pump_open_v_045", "well_mult_05u"], "pump")
-    ota = parse_values(simulate("ota", "benches/ota.sp"), ["ota_gain_db", "ota_gate_v", "ota_supply_na"], "ota")
-    loss = parse_values(simulate("loss", "benches/loss.sp"), ["loss_uw"], "loss")
+
+    # the four decks do not depend on one another, so they run side by side, one thread each, which
+    # keeps the bench to the loss deck's time in a fault run
+    decks = {"pump": "benches/pump.sp", "ota": "benches/ota.sp", "loss": "benches/loss.sp", "circuit": "benches/model_circuit.sp"}
+    with ThreadPoolExecutor(len(decks)) as pool:
+        running = {name: pool.submit(simulate, name, deck) for name, deck in decks.items()}
+    output = {name: job.result() for name, job in running.items()}
+    pump = parse_values(output["pump"], ["pump_capacity_ua_050", "pump_open_v_045", "well_mult_05u"], "pump")
+    ota = parse_values(output["ota"], ["ota_gain_db", "ota_gate_v", "ota_supply_na"], "ota")
+    loss = parse_values(output["loss"], ["loss_uw"], "loss")
 
     # parameters
     r_out, r_cts, multiplication = pump_parameters(1e-6 * pump["pump_capacity_ua_050"], pump["well_mult_05u"],
@@ -246,7 +254,6 @@ def measure(folder, root, header, netlist, temp_c, vin, report=print):
     })
 
     # whole circuit
-    simulate("circuit", "benches/model_circuit.sp")
     vout_circuit, efficiency_circuit = circuit_figures(Path(folder) / "circuit.txt")
     publish({
         "model_error_mv": 1e3 * abs(regulated["vout"] - vout_circuit),

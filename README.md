@@ -67,7 +67,7 @@ Whole circuit (limits from the specification):
 | model_agreement (model bench) | VIN 0.5 V, 1 uA | at most 15 mV | 1.72 mV | 1.36 mV | 1.15 mV |
 | budget_loop_gain (model) | VIN 0.45 to 0.6 V, 0 to 1 uA | at most 1.0% | 0.157% | 0.104% | 0.426% |
 | stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | 1.199 V | 0.00004 V | 0.0009 V |
-| stretch_peak_efficiency | the map's two best tt points | 40% (stretch) | 34.1% at VIN 0.49 V, 1.4 uA | | |
+| stretch_peak_efficiency | the map's best tt point | 40% (stretch) | 34.1% at VIN 0.49 V, 1.4 uA | | |
 
 Mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V:
 

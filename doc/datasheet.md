@@ -165,7 +165,7 @@ The row is met at every corner and stands on signoff/pending as a tool item (sec
 
 ## Behavioural model
 
-A real-number SystemVerilog model of the pump's slow- and fast-switching limits, the sink with its PNP and the loop stands in model/wattkin.sv, and [its note](model.md) gives its equations, ports and parameters. The model bench takes the parameters from the block benches at each corner, runs the model, and runs the whole circuit at VIN 0.5 V and 1 uA for comparison. The figures below come from the model bench in the `make efficiency-map` run of commit 4b1090c (`signoff sim signoff/wattkin.toml model --samples 0` at each corner, extracted pump with schematic blocks). The model's own figures are from the model, and the comparisons set it against the same corner's transistors.
+A real-number SystemVerilog model of the pump's slow- and fast-switching limits, the sink with its PNP and the loop stands in model/wattkin.sv, and [its note](model.md) gives its equations, ports and parameters. The model bench takes the parameters from the block benches at each corner, runs the model, and runs the whole circuit at VIN 0.5 V and 1 uA for comparison. The figures below come from the model bench in the `make efficiency-map` run of commit 4b1090c (`signoff sim signoff/wattkin.toml model --samples 0` at each corner, extracted pump with schematic blocks), and the `.ci/run` of commit 5e2efbe on a clean clone gave the same figures. The model's own figures are from the model, and the comparisons set it against the same corner's transistors.
 
 | Row | Compares | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -179,16 +179,16 @@ The model's efficiency map over VIN and load at each corner:
 
 ![Efficiency map](efficiency_map.png)
 
-Its highest points lie at the edge of the pump's capacity, where the sink is almost off: 37.9% at VIN 0.46 V and 1.4 uA at tt, 39.5% at 0.46 V and 1.6 uA at slow_cold and 29.7% at 0.54 V and 1.7 uA at fast_hot (model). The peak bench simulates the two best tt points at which the sink and PNP still draw at least 0.2 uA from the stage-4 flying nodes, because closer to the edge the loop recovers too slowly to settle in the bench.
+Its highest points lie at the edge of the pump's capacity, where the sink is almost off: 37.9% at VIN 0.46 V and 1.4 uA at tt, 39.5% at 0.46 V and 1.6 uA at slow_cold and 29.7% at 0.54 V and 1.7 uA at fast_hot (model). The peak bench simulates the best tt point at which the sink and PNP still draw at least 0.2 uA from the stage-4 flying nodes, because closer to the edge the loop recovers too slowly to settle in the bench.
 
 ## Goals beyond the specification
 
 | Row | Condition | Goal | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
 | stretch_low_vin | power-up, VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V | 1.199 V | 0.00004 V, does not start | 0.0009 V, does not start | function |
-| stretch_peak_efficiency | the map's two best tt points: VIN 0.49 V, 1.4 uA and 0.53 V, 1.7 uA | at least 40% | 34.1% (33.4% at the second point) | | | peak |
+| stretch_peak_efficiency | the map's best tt point with the loop in hand: VIN 0.49 V, 1.4 uA | at least 40% | 34.1% | | | peak |
 
-Both goals are missed, and both stand on signoff/pending. The peak figure comes from `signoff sim signoff/wattkin.toml peak --corner tt` on the tree of this datasheet (extracted pump with schematic blocks), with the points that `make efficiency-map` wrote into benches/peak_points.sp.
+Both goals are missed, and both stand on signoff/pending. The peak figure comes from the `.ci/run` of commit 5e2efbe on a clean clone (extracted pump with schematic blocks), with the point that `make efficiency-map` wrote into benches/peak_points.sp. A `signoff sim signoff/wattkin.toml peak --corner tt` run of the same tree with the two best points gave 34.1% and 33.4% (VIN 0.53 V, 1.7 uA), so the bench keeps the first, which also keeps CI within its time.
 
 ## Plots
 

@@ -56,7 +56,7 @@ The model bench (`make -s model-bench`, wkmeas/model.py) runs these decks throug
 
 The bench then runs the model at VIN 0.5 V and 1 uA, at the pump's open point (VIN 0.45 V, 1.2 uA, sink off) and over the loop grid, and the whole circuit at VIN 0.5 V and 1 uA from the written settled state for 100 us (benches/model_circuit.sp). It prints the block figures first, so that they are judged even when the whole circuit does not settle.
 
-Figures from `make efficiency-map`, which runs `signoff sim signoff/wattkin.toml model --samples 0` at each corner (runs build/map/CORNER, commit 4b1090c, extracted pump with schematic blocks):
+Figures from `make efficiency-map` (the `.ci/run` of commit 5e2efbe gave the same), which runs `signoff sim signoff/wattkin.toml model --samples 0` at each corner (runs build/map/CORNER, commit 4b1090c, extracted pump with schematic blocks):
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -99,8 +99,8 @@ model/wattkin_tb.sv checks 194 known points in Icarus (`make model-test`, part o
 
 ## Efficiency map
 
-`make efficiency-map` runs the model bench at each corner, sweeps the model over VIN 0.45 to 0.6 V in 10 mV steps and the load from 0 to 2 uA in 0.1 uA steps (model/efficiency_map.py), and writes doc/efficiency_map.png. A point whose output falls outside 1.14 to 1.26 V is left blank. It also writes benches/peak_points.sp, the two best points at tt where the sink and PNP still draw at least 0.2 uA from the stage-4 flying nodes, for the peak bench.
+`make efficiency-map` runs the model bench at each corner, sweeps the model over VIN 0.45 to 0.6 V in 10 mV steps and the load from 0 to 2 uA in 0.1 uA steps (model/efficiency_map.py), and writes doc/efficiency_map.png. A point whose output falls outside 1.14 to 1.26 V is left blank. It also writes benches/peak_points.sp, the best point at tt where the sink and PNP still draw at least 0.2 uA from the stage-4 flying nodes, for the peak bench.
 
 ![Efficiency map](efficiency_map.png)
 
-The last run (commit 4b1090c, model) gives its highest efficiency at the edge of the pump's capacity, where the sink is almost off: 37.9% at VIN 0.46 V and 1.4 uA at tt, 39.5% at 0.46 V and 1.6 uA at slow_cold, and 29.7% at 0.54 V and 1.7 uA at fast_hot, where the loss line is twice as large. With at least 0.2 uA drawn from the well the best tt points are 32.3% at VIN 0.49 V and 1.4 uA and 32.3% at 0.53 V and 1.7 uA. Closer to the capacity edge the sink's transconductance is so low that the output recovers with the pump's own time constant: at VIN 0.49 V and 1.5 uA (0.1 uA from the well in the model) the peak bench's output was still moving 1.4 mV per 10 us after 150 us.
+The last run (commit 4b1090c, model) gives its highest efficiency at the edge of the pump's capacity, where the sink is almost off: 37.9% at VIN 0.46 V and 1.4 uA at tt, 39.5% at 0.46 V and 1.6 uA at slow_cold, and 29.7% at 0.54 V and 1.7 uA at fast_hot, where the loss line is twice as large. With at least 0.2 uA drawn from the well the best tt point is 32.3% at VIN 0.49 V and 1.4 uA (model), which the peak bench gives as 34.1% on the transistors. Closer to the capacity edge the sink's transconductance is so low that the output recovers with the pump's own time constant: at VIN 0.49 V and 1.5 uA (0.1 uA from the well in the model) the peak bench's output was still moving 1.4 mV per 10 us after 150 us.
