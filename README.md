@@ -44,7 +44,7 @@ The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives 
 
 ## Results
 
-The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of commit 48f60cd in 1525 s on 8 cores; figures that signoff does not print for a failed run (the loaded rows) are read from the same run's measurement logs. Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step and peak benches start from a written settled state and check that it has settled; the function and startup benches start from zero. The model rows come from the model bench at each corner in the `make efficiency-map` run of commit 4b1090c (build/map); the model itself and its rows are described in doc/model.md. The peak efficiency comes from `signoff sim signoff/wattkin.toml peak --corner tt` on the two points of the model's map in benches/peak_points.sp.
+The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of commit 48f60cd in 1525 s on 8 cores (the `.ci/run` of commit a300d09, which adds the model bench, took 1669 s and gave the same whole-circuit and block figures); figures that signoff does not print for a failed run (the loaded rows) are read from the same run's measurement logs. Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step and peak benches start from a written settled state and check that it has settled; the function and startup benches start from zero. The model rows come from the model bench at each corner in the `make efficiency-map` run of commit 4b1090c (build/map); the model itself and its rows are described in doc/model.md. The peak efficiency comes from `signoff sim signoff/wattkin.toml peak --corner tt` on the two points of the model's map in benches/peak_points.sp.
 
 Whole circuit (limits from the specification):
 

@@ -41,3 +41,11 @@ whole-circuit run. The written state now starts the sink's gate at its settled l
 and reference steps come at 75 us in place of 100 us, the load bench stops at 200 us in place of
 240 us and the startup bench at 250 us in place of 300 us. The `.ci/run` of commit 48f60cd on a
 clean clone took 1525 s on 8 cores, 1401 s of it in the wattkin spec runs.
+
+With the behavioural model's bench and its planted fault added, the `.ci/run` of commit 5e2efbe
+took 2087 s: the peak bench ran two 150 us points as the spec's last job, and the faults stage
+waited 391 s on the model bench's five decks run one after another. The model bench now runs
+its independent decks side by side (one thread each) and the peak bench takes the map's single
+best point. The `.ci/run` of commit a300d09 on a clean clone took 1669 s on 8 cores (1438 s of
+spec runs, 189 s of faults).
+
