@@ -37,6 +37,8 @@ bgate gate_src 0 v = v(replica_gate) * {sink_level}
 rgate gate_src gate 10k
 
 * pump and pnp
+* the pnp is never drawn, so it stands beside the extracted pump as its schematic
+.include $ROOT/ip/wk_pnp.spice
 vss_meter vss_pin 0 0
 xpump vin_pin p1 p2 b1 b2 b1n b2n gate vout x4a x4b nw4 vss_pin wk_pump
 xpnp x4a x4b nw4 0 wk_pnp
