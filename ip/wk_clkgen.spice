@@ -89,19 +89,37 @@ xndown_bar1 down_bar1 down1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as
 xccouple1 up_gate1 kick1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpkeep1 up_gate1 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * 12 um carries the flying capacitors' initial 18 uA, so the phase passes 90% of VIN
-* within 10 ns at ss, 0 C
-xpfinal1_0 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_1 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_2 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_3 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* within 10 ns at ss, 0 C. The n-well sits on the rail: at VSG = 0 the lvt device leaks 0.8 uA
+* at ff, 70 C with its well on VIN, which holds the low phase above ground and loads the cell.
+xpfinal1_0 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal1_1 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal1_2 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal1_3 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * with the rail on its gate 4 um pulls the phase down in about 5 ns at ss, 0 C
 xnfinal1 P1 down1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* phase 1 turn, set once phase 2 has been driven
+* cleared when the clock asks for phase 2 while phase 2 is idle, so a B1 window opens at
+* most once for each turn of phase 2. Without it a slow rail could leave B1 rising just
+* as want1 falls in every period, which holds phase 1 up for good (see the block note).
+xpturn1_0 turn1_a turn1_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpturn1_1 turn1 request_bar turn1_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpturn1_2 turn1 hold2 turn1_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnturn1_0 turn1 turn1_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnturn1_1 turn1 request_bar turn1_b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnturn1_2 turn1_b hold2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpturn_bar1_0 turn1_c turn1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpturn_bar1_1 turn1_bar drive2 turn1_c rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnturn_bar1_0 turn1_bar turn1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnturn_bar1_1 turn1_bar drive2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * B1 window, opened once P1 is up
 * the sense nmos has only the phase on its gate, and the poly sets the rise margin at fast_hot
 xpwindow1_0 window1_bar want1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpwindow1_1 window1_bar fly1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnwindow1_0 window1_bar want1 window1_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpwindow1_2 window1_bar turn1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwindow1_0 window1_bar want1 window1_c VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwindow1_2 window1_c turn1 window1_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnwindow1_1 window1_a P1 window1_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrwindow1 window1_b VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=250
 xpwindow_buffer1 window1 window1_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -184,19 +202,37 @@ xndown_bar2 down_bar2 down2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as
 xccouple2 up_gate2 kick2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpkeep2 up_gate2 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * 12 um carries the flying capacitors' initial 18 uA, so the phase passes 90% of VIN
-* within 10 ns at ss, 0 C
-xpfinal2_0 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_1 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_2 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_3 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* within 10 ns at ss, 0 C. The n-well sits on the rail: at VSG = 0 the lvt device leaks 0.8 uA
+* at ff, 70 C with its well on VIN, which holds the low phase above ground and loads the cell.
+xpfinal2_0 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal2_1 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal2_2 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal2_3 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * with the rail on its gate 4 um pulls the phase down in about 5 ns at ss, 0 C
 xnfinal2 P2 down2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* phase 2 turn, set once phase 1 has been driven
+* cleared when the clock asks for phase 1 while phase 1 is idle, so a B2 window opens at
+* most once for each turn of phase 1. Without it a slow rail could leave B2 rising just
+* as want2 falls in every period, which holds phase 2 up for good (see the block note).
+xpturn2_0 turn2_a turn2_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpturn2_1 turn2 request turn2_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpturn2_2 turn2 hold1 turn2_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnturn2_0 turn2 turn2_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnturn2_1 turn2 request turn2_b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnturn2_2 turn2_b hold1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpturn_bar2_0 turn2_c turn2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpturn_bar2_1 turn2_bar drive1 turn2_c rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnturn_bar2_0 turn2_bar turn2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnturn_bar2_1 turn2_bar drive1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * B2 window, opened once P2 is up
 * the sense nmos has only the phase on its gate, and the poly sets the rise margin at fast_hot
 xpwindow2_0 window2_bar want2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpwindow2_1 window2_bar fly2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnwindow2_0 window2_bar want2 window2_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpwindow2_2 window2_bar turn2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwindow2_0 window2_bar want2 window2_c VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnwindow2_2 window2_c turn2 window2_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnwindow2_1 window2_a P2 window2_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrwindow2 window2_b VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=250
 xpwindow_buffer2 window2 window2_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
