@@ -24,10 +24,10 @@ rref refsource inn 10k
 * feedback divider at code 4
 xdivider vout fb 0 vout 0 0 wk_divider
 
-* bias sink, nfet mirror from an ideal reference
+* bias sink, the harness's nfet mirror from an ideal reference
 iref 0 reference 50n
-xreference reference reference 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xbiassink biasdrain reference 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xreference reference reference 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiassink biasdrain reference 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 vibias ibias biasdrain 0
 
 xota voutota 0 fb inn out ibias vin wk_ota
@@ -36,7 +36,8 @@ xota voutota 0 fb inn out ibias vin wk_ota
 xsink sinkdrain out 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 vsink sinkdrain 0 0.7
 
-.save v(refsource) v(vin) v(out) v(vout) v(xota.tail) v(xota.hold) i(vsupply) i(vibias) i(vin) i(vsink) @c.xota.xmiller.c1[i]
+.save v(refsource) v(vin) v(out) v(vout) v(xota.tail) v(xota.hold) v(ibias) i(vsupply) i(vibias) i(vin) i(vsink)
+.save @c.xota.xmiller.c1[i] @m.xota.xbiassplit.msky130_fd_pr__nfet_05v0_nvt[id] @m.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -64,16 +65,23 @@ alter vservo dc=1
 alter vout dc=1.14
 op
 let tail_vds = v(vout) - v(xota.tail)
-let tail_na = (abs(i(vsupply)) - abs(i(vibias)))*1e9
+let tail_na = abs(@m.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+let pin_v = v(ibias)
+let pin_na = abs(i(vibias))*1e9
 echo "tail_vds_v = $&tail_vds"
 echo "tail_current_na = $&tail_na"
+echo "ibias_pin_v = $&pin_v"
+echo "ibias_pin_na = $&pin_na"
 
 * start-up hold from zero
 tran 100n 273u uic
 let isink = -i(vsink)
 * out drifts in open loop, so the current that the miller capacitor returns to vout is added back
 let supply = i(vsupply) + @c.xota.xmiller.c1[i]
-let vin_supply = abs(i(vin))
+* the pin current less the split from vout is the bias branch's current from vin, which is
+* taken out so that hold_vin_na stays the hold's own
+let bias_vin = abs(i(vibias)) - abs(@m.xota.xbiassplit.msky130_fd_pr__nfet_05v0_nvt[id])
+let vin_supply = abs(i(vin)) - bias_vin
 meas tran vin_level avg v(vin) from=2u to=3u
 let half_vin = vin_level/2
 meas tran ramp_a find isink when v(vout)=0.7 rise=1 from=259u
@@ -87,6 +95,7 @@ let after_t = release_t + 1u
 meas tran hold_after max v(xota.hold) from=$&after_t to=243u
 meas tran supply_a avg supply from=198u to=208u
 meas tran vin_a avg vin_supply from=198u to=208u
+meas tran bias_vin_a avg bias_vin from=198u to=208u
 meas tran gate_start find v(out) at=229u
 meas tran gate_end find v(out) at=239u
 meas tran rearm min v(xota.hold) from=257u to=259u
@@ -101,6 +110,7 @@ end
 if release_vout > 0
   let supply_na = abs(supply_a)*1e9
   let vin_na = vin_a*1e9
+  let bias_vin_na = bias_vin_a*1e9
   let slew = (gate_end - gate_start)/10u*1e-3
   echo "hold_release_v = $&release_vout"
   echo "release_gate_v = $&release_gate"
@@ -108,6 +118,7 @@ if release_vout > 0
   echo "hold_after_v = $&hold_after"
   echo "ota_supply_na = $&supply_na"
   echo "hold_vin_na = $&vin_na"
+  echo "bias_vin_na = $&bias_vin_na"
   echo "gate_slew_mv_per_us = $&slew"
   echo "hold_rearm_v = $&rearm"
 end

@@ -1,11 +1,40 @@
 .subckt wk_ota VOUT VSS INP INN OUT IBIAS VIN
 
-* bias and tail
-* 8/8 lvt: a pfet_01v8 diode left the bias sink at 0.18 v, tt
-xbias IBIAS IBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* 6.4/8: 0.8 of the bias, so bias and tail stay under 100 na with the bias sink a few percent
-* high; the long channel keeps the ratio from following the tail's vds
-xtail TAIL IBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=6.4 l=8 as=1.856 ad=1.856 ps=13.38 pd=13.38
+* bias from vin once released
+* ten native 1/20 units share the pin current at a common source, which holds the pin one vgs
+* below vin, 0.22 v at slow_cold and vin 0.45 v. an lvt pmos diode at vin left the host's sink
+* 0.06 v there and had too little vsd at fast_hot to be copied
+* equal units, because the native model's threshold rises in narrow devices: a 1/20 beside a
+* 9/20 carried a fifteenth of the pin current
+xbiasvin1 VIN RUN IBIAS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasvin2 VIN RUN IBIAS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasvin3 VIN RUN IBIAS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasvin4 VIN RUN IBIAS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasvin5 VIN RUN IBIAS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasvin6 VIN RUN IBIAS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasvin7 VIN RUN IBIAS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasvin8 VIN RUN IBIAS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasvin9 VIN RUN IBIAS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the tenth unit, about 5 na once released, is the only bias current from vout. its gate stays
+* on vin, so while held, with the units off, it takes the whole pin current out of bias. split
+* at 5 na in the hold as well, bias sat at the pin with vout at zero, rose above vout on a fast
+* ramp and starved the keeper
+xbiassplit BIAS VIN IBIAS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* bias diode
+* two 3/20 lvt in series: within 1 mv of an 8/8 diode at 50 na over the corners. single narrow
+* devices carry more than their w/l gives
+xbias1 BIAS BIAS bias1 VOUT sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xbias2 bias1 BIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 8/8 beside it while held, so the whole pin current gives the released vsg
+* 1/4 switch: its off leakage at fast_hot lowers the tail by 3%
+xholdswitch holdbias HOLDOUT VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xholdbias BIAS BIAS holdbias VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* tail
+* 6.4/8: eight times the diode's current, about 40 na; the long channel keeps the ratio from
+* following the tail's vds
+xtail TAIL BIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=6.4 l=8 as=1.856 ad=1.856 ps=13.38 pd=13.38
 
 * input pair
 * three 18/20 lvt in series a side, w/l 0.3: the high vsg leaves 0.36 v across the pair at
@@ -51,7 +80,7 @@ xsense RELEASE INN TAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.8
 
 * keeper bias, off once released
 * 1.8/20: about 6 na, the sense current with fb 30 mv below vref
-xkeepcopy KEEP IBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1.8 l=20 as=0.522 ad=0.522 ps=4.18 pd=4.18
+xkeepcopy KEEP BIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1.8 l=20 as=0.522 ad=0.522 ps=4.18 pd=4.18
 * 1/4: small, so keep follows a fast ramp; larger pairs let the sense win before keep was up
 xkeepdiode KEEP KEEP keepsource VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xkeepswitch keepsource HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -72,6 +101,10 @@ xreset RELEASE POR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29
 * small gates only, so it follows vin at power-up
 xinvp HOLD RELEASE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinvn HOLD RELEASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* bias units' gate, supplied from vin
+xrunp RUN HOLD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrunn RUN HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * hold level shift to vout
 * holdout sits at vout once released, which turns the vin-fed lvt pmos devices below fully off
