@@ -12,12 +12,17 @@ set num_threads=1
 save v(vout) v(xdut.gate) v(xdut.nw4)
 * reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns
 option reltol=1e-3 nodedamping=1
-tran 5n 300u uic
+let check_from = 150u
+let last = 300u
+stop when time > $&check_from
+tran 5n $&last uic
+.include $ROOT/benches/settle.spice
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(vout) v(xdut.gate) v(xdut.nw4)
 echo "period 1e-6" > schedule.txt
-echo "stop 300e-6" >> schedule.txt
+echo "ramp 10e-6" >> schedule.txt
+echo "stop $&now" >> schedule.txt
 echo "window 10e-6" >> schedule.txt
 .endc
 .end

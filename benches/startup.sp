@@ -20,7 +20,11 @@ cload vout 0 20p
 set num_threads=1
 * reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns
 option reltol=1e-3 nodedamping=1
-tran 5n 250u uic
+let check_from = 130u
+let last = 250u
+stop when time > $&check_from
+tran 5n $&last uic
+.include $ROOT/benches/settle.spice
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vout)
@@ -29,7 +33,7 @@ wrdata stress.txt v(vout) v(vin_pin) v(xdut.b1) v(xdut.b1n) v(xdut.b2) v(xdut.b2
 shell cp $ROOT/benches/startup_pairs.txt pairs.txt
 echo "period 1e-6" > schedule.txt
 echo "step 0" >> schedule.txt
-echo "stop 250e-6" >> schedule.txt
+echo "stop $&now" >> schedule.txt
 echo "window 10e-6" >> schedule.txt
 .endc
 .end

@@ -172,25 +172,92 @@ def test_refstep_wrong_sign_fails(tmp_path):
         benches.refstep(tmp_path)
 
 
-# function bench
+# function and ramp benches
+
+def power_up_case(folder, table, vout, ramp=10e-6, stop=300e-6):
+    time = fine_time(stop)
+    write_table(folder / table, {"time": time, "v(vout)": vout(time)})
+    write_schedule(folder / "schedule.txt", {"period": PERIOD, "ramp": ramp, "stop": stop, "window": 10e-6})
+
 
 def test_function_final_value(tmp_path):
-    time = fine_time(300e-6)
-    vout = 1.21 * (1 - np.exp(-time / 20e-6)) + 0.002 * np.sin(2 * math.pi * time / PERIOD)
-    write_table(tmp_path / "function.txt", {"time": time, "v(vout)": vout})
-    write_schedule(tmp_path / "schedule.txt", {"period": PERIOD, "stop": 300e-6, "window": 10e-6})
+    power_up_case(tmp_path, "function.txt", lambda time: 1.21 * (1 - np.exp(-time / 20e-6)) + 0.002 * np.sin(2 * math.pi * time / PERIOD))
     figures = benches.function(tmp_path)
     assert figures["vout_v"] == pytest.approx(1.21, abs=1e-4)
-    assert figures["settle_us"] == pytest.approx(20 * math.log(1 / 0.02), abs=1.5)
+    # counted from the end of the 10 us ramp
+    assert figures["settle_us"] == pytest.approx(20 * math.log(1 / 0.02) - 10, abs=1.5)
     assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_function_still_rising_fails(tmp_path):
-    time = fine_time(300e-6)
-    write_table(tmp_path / "function.txt", {"time": time, "v(vout)": 4e3 * time})
-    write_schedule(tmp_path / "schedule.txt", {"period": PERIOD, "stop": 300e-6, "window": 10e-6})
+    power_up_case(tmp_path, "function.txt", lambda time: 4e3 * time)
     with pytest.raises(MeasureError):
         benches.function(tmp_path)
+
+
+def late_start(time, start, tau=20e-6, final=1.2):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-np.clip(time - start, 0, None) / tau)))
+
+
+def test_ramp_settling_counts_from_the_ramp_end(tmp_path):
+    # the output starts 30 us after a 300 us ramp ends and rises with 20 us
+    power_up_case(tmp_path, "ramp.txt", lambda time: late_start(time, 330e-6), ramp=300e-6, stop=500e-6)
+    figures = benches.ramp(tmp_path)
+    assert figures["vout_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["settle_us"] == pytest.approx(30 + 20 * math.log(1 / 0.02), abs=1.5)
+
+
+def test_ramp_settled_before_its_end_gives_zero(tmp_path):
+    power_up_case(tmp_path, "ramp.txt", lambda time: late_start(time, 100e-6), ramp=300e-6, stop=500e-6)
+    assert benches.ramp(tmp_path)["settle_us"] == 0.0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ramp_overshoot_takes_only_the_upper_side(tmp_path, sign):
+    bump = lambda time: sign * 0.06 * np.exp(-((time - 420e-6) / 10e-6) ** 2)
+    power_up_case(tmp_path, "ramp.txt", lambda time: late_start(time, 320e-6, tau=10e-6) + bump(time), ramp=300e-6, stop=560e-6)
+    figures = benches.ramp(tmp_path)
+    assert figures["overshoot_pct"] == pytest.approx(5.0 if sign > 0 else 0.0, abs=0.3)
+    # a dip or a bump of 5% leaves the 2% band until about 435 us either way
+    assert 125 < figures["settle_us"] < 145
+
+
+def test_ramp_that_never_starts_reports_only_its_output(tmp_path):
+    # a generator that waits for good leaves the output at a few tens of uV, which the row rejects
+    power_up_case(tmp_path, "ramp.txt", lambda time: 4e-5 * np.ones_like(time), ramp=300e-6, stop=500e-6)
+    with pytest.raises(benches.PartialResult) as partial:
+        benches.ramp(tmp_path)
+    assert partial.value.figures == {"vout_v": pytest.approx(4e-5, rel=1e-6)}
+
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "wkmeas", "ramp"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == ["vout_v"]
+    assert "stayed at" in result.stderr
+
+
+def test_ramp_output_at_half_the_target_still_measures(tmp_path):
+    power_up_case(tmp_path, "ramp.txt", lambda time: late_start(time, 320e-6, tau=10e-6, final=0.61), ramp=300e-6, stop=500e-6)
+    figures = benches.ramp(tmp_path)
+    assert figures["vout_v"] == pytest.approx(0.61, abs=1e-3)
+    assert figures["settle_us"] == pytest.approx(20 + 10 * math.log(1 / 0.02), abs=1.5)
+
+
+@pytest.mark.parametrize("schedule", [None, "period 1e-6\nstop 5e-4\nwindow 1e-5\n", "period 1e-6\nramp 6e-4\nstop 5e-4\nwindow 1e-5\n", "period 1e-6\nramp three\nstop 5e-4\nwindow 1e-5\n"])
+def test_ramp_schedule_missing_or_garbled_fails(tmp_path, schedule):
+    power_up_case(tmp_path, "ramp.txt", lambda time: late_start(time, 330e-6), ramp=300e-6, stop=500e-6)
+    if schedule is None:
+        (tmp_path / "schedule.txt").unlink()
+    else:
+        (tmp_path / "schedule.txt").write_text(schedule)
+    with pytest.raises(MeasureError):
+        benches.ramp(tmp_path)
+
+
+def test_ramp_missing_table_fails(tmp_path):
+    power_up_case(tmp_path, "function.txt", lambda time: late_start(time, 330e-6), ramp=300e-6, stop=500e-6)
+    with pytest.raises(MeasureError):
+        benches.ramp(tmp_path)
 
 
 # command line
@@ -198,7 +265,7 @@ def test_function_still_rising_fails(tmp_path):
 def test_command_line_prints_figures_and_fails_on_missing_data(tmp_path):
     time = fine_time(300e-6)
     write_table(tmp_path / "function.txt", {"time": time, "v(vout)": np.full_like(time, 1.2)})
-    write_schedule(tmp_path / "schedule.txt", {"period": PERIOD, "stop": 300e-6, "window": 10e-6})
+    write_schedule(tmp_path / "schedule.txt", {"period": PERIOD, "ramp": 10e-6, "stop": 300e-6, "window": 10e-6})
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     good = subprocess.run([sys.executable, "-m", "wkmeas", "function"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert good.returncode == 0

@@ -131,19 +131,33 @@ def refstep(folder):
     }
 
 
-def function(folder):
-    sched = read_schedule(os.path.join(folder, "schedule.txt"), ["period", "stop", "window"])
-    wave = read_table(os.path.join(folder, "function.txt"), ["v(vout)"])
+def _power_up(folder, table):
+    # settling is counted from the end of the cell's ramp
+    sched = read_schedule(os.path.join(folder, "schedule.txt"), ["period", "ramp", "stop", "window"])
+    wave = read_table(os.path.join(folder, table), ["v(vout)"])
     time, vout = wave["time"], wave["v(vout)"]
-    period, stop, window = sched["period"], sched["stop"], sched["window"]
+    period, ramp, stop, window = sched["period"], sched["ramp"], sched["stop"], sched["window"]
+    if not 0 <= ramp < stop:
+        raise MeasureError(f"ramp end {ramp:g} s lies outside the run, 0..{stop:g} s")
     starts, means = period_means(time, vout, period, 0.0, stop)
     _check_settled(means, "at the end of the run")
     final = window_mean(time, vout, stop - window, stop)
+    # an output that never rose has no settling time or overshoot; its rows fail for want of one
+    if final < NOMINAL_V / 2:
+        raise PartialResult(f"the output stayed at {1e3 * final:.3f} mV", {"vout_v": final})
     return {
         "vout_v": final,
-        "settle_us": 1e6 * settling_time(starts, means, period, 0.0, final, SETTLE_BAND),
+        "settle_us": 1e6 * settling_time(starts, means, period, ramp, final, SETTLE_BAND),
         "overshoot_pct": overshoot_pct(means, final),
     }
+
+
+def function(folder):
+    return _power_up(folder, "function.txt")
+
+
+def ramp(folder):
+    return _power_up(folder, "ramp.txt")
 
 
 def peak(folder):
@@ -170,4 +184,4 @@ def peak(folder):
     return {"efficiency_pct": max(figures.values()), **figures}
 
 
-BENCHES = {"load": load, "startup": startup, "refstep": refstep, "function": function, "peak": peak}
+BENCHES = {"load": load, "startup": startup, "refstep": refstep, "function": function, "ramp": ramp, "peak": peak}

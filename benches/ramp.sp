@@ -1,0 +1,32 @@
+wattkin start-up on a slow ramp of the cell
+.include $ROOT/ip/wattkin.spice
+.include $ROOT/benches/harness.spice
+
+vvin vin_src 0 pwl(0 0 {ramp} {vdd})
+vref_src vref_src 0 0.4
+vload_level load_level 0 {iload}
+cload vout 0 100p
+
+.csparam ramp_end={ramp}
+
+.control
+set num_threads=1
+save v(vout) v(xdut.gate) v(xdut.nw4) v(xdut.xclkgen.rail)
+* reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns
+option reltol=1e-3 nodedamping=1
+
+let check_from = ramp_end + 100u
+let last = ramp_end + 300u
+stop when time > $&check_from
+tran 5n $&last uic
+.include $ROOT/benches/settle.spice
+
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(vout) v(xdut.gate) v(xdut.nw4) v(xdut.xclkgen.rail)
+echo "period 1e-6" > schedule.txt
+echo "ramp $&ramp_end" >> schedule.txt
+echo "stop $&now" >> schedule.txt
+echo "window 10e-6" >> schedule.txt
+.endc
+.end
