@@ -30,7 +30,7 @@ model-test:
 	iverilog -g2012 -o build/model/wattkin_tb.vvp model/wattkin_checks.sv model/wattkin.sv model/wattkin_tb.sv
 	vvp -n build/model/wattkin_tb.vvp
 
-.PHONY: gds layout-png crossings efficiency-map
+.PHONY: gds layout-png crossings poly-tc efficiency-map
 
 gds:
 	$(PYTHON_EXE) layout/wk_pump.py
@@ -42,6 +42,11 @@ layout-png: gds
 # into doc/crossings.md
 crossings: gds
 	JOBS=$${JOBS:-8} crossings/run.sh
+
+# the crossing with the poly's temperature coefficient, run outside CI two at a time (JOBS),
+# with every run under build/poly_tc
+poly-tc: gds
+	$(PYTHON) crossings/poly_tc.py
 
 # the model bench at each corner, then the model swept over VIN and load; writes
 # doc/efficiency_map.png and benches/peak_points.sp

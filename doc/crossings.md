@@ -52,3 +52,76 @@ Power-up from VIN alone into 100 pF at 1 uA, at the corner's VIN (tt 0.5 V, ss 0
 These come from the third `make crossings` run. Every case starts and regulates, the typical process cold and the F1 case of the review (tt, 0 C, VIN 0.5 V, 1 uA) included, with no run past 1.26 V. ss at 0 C did not start before the kick transfer (the note "The whole circuit does not start at slow_cold: four attempts").
 
 The stretch case at VIN 0.40 V and 0.5 uA, which the function bench also runs, starts at tt_hot and ss_hot but is still moving at the end of the run (5.5 and 7.6 mV between the last two groups of 10 periods), and does not start at tt_cold, slow_cold, ff_cold and fast_hot (below 0.001 V).
+
+## Poly temperature coefficient
+
+ngspice applies no temperature coefficient to the body of res_xhigh_po. The kit writes the body's resistance as an expression of its own voltages, and ngspice leaves out the tc1, tc2 and tnom of the body's .model on such a resistor, so every run simulates the poly at its 25 C value. The clock generator's dead time, B margins and B line share rest on res_xhigh_po_0p35 delays (150, 250 and 300 um), and most of the regulator's current at 70 C is the divider's, 12 MOhm of res_xhigh_po_0p69. `make poly-tc` (crossings/poly_tc.py on crossings/poly_tc.toml) runs this crossing outside CI. Every run keeps its folder and log under build/poly_tc/runs, and build/poly_tc/summary.md holds the tables that the script prints.
+
+### Factor
+
+The script copies the kit's subcircuit to build/poly_tc/xhigh_po_frozen.spice with the body's voltage and substrate factors held at their zero-bias value of 1, so that the body becomes a plain resistor on the kit's resbody model and ngspice applies its coefficients. The factor bench (build/poly_tc/factor.sp, in the same configuration) holds 0.1 V across each device and sweeps the temperature, at tt for res nominal, slow_cold for res high and fast_hot for res low.
+
+| Device | Res | Model | 0 C | 25 C | 30 C | 70 C |
+|---|---|---|---|---|---|---|
+| 0.69 x 100 um | nominal | kit | 1.0000 | 315.45 kOhm | 1.0000 | 1.0000 |
+| 0.69 x 100 um | nominal | frozen | 1.0634 | 315.45 kOhm | 0.9877 | 0.8944 |
+| 0.69 x 100 um | high | frozen | 1.0672 | 362.77 kOhm | 0.9870 | 0.8876 |
+| 0.69 x 100 um | low | frozen | 1.0597 | 268.14 kOhm | 0.9885 | 0.9011 |
+| 0.35 x 300 um | nominal | kit | 1.0000 | 2212.57 kOhm | 1.0000 | 1.0000 |
+| 0.35 x 300 um | nominal | frozen | 1.0634 | 2212.57 kOhm | 0.9877 | 0.8943 |
+| 0.35 x 300 um | high | frozen | 1.0672 | 2544.45 kOhm | 0.9870 | 0.8876 |
+| 0.35 x 300 um | low | frozen | 1.0597 | 1880.69 kOhm | 0.9885 | 0.9011 |
+
+Values other than those at 25 C are ratios to the 25 C value. At res high and low the kit's own subcircuit also stays within 0.01% of its 25 C value at every temperature. The frozen copy follows the model as written, 1 + tc1 (T - 25) + tc2 (T - 25)^2 with tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6/K^2. With rs at 2000 ohm/sq (nominal), 2300 (high) and 1700 (low), tc1 is -2.47e-3, -2.62e-3 and -2.32e-3/K. The heads keep their own coefficient, which ngspice applies and which moves these devices by less than 0.01%. The script stops if a frozen reading, at the sweep's points or at the corner's own temperature, is more than 2e-4 away from the model's factor.
+
+The architecture states the factor as 1 + tc1 (T - 30) + tc2 (T - 30)^2 with tc1 = -1.47e-3/K, which leaves out the sheet-resistance term and takes 30 C as its reference. It gives about half of the kit's change at 70 C and two thirds at 0 C. The crossing uses the kit's factor.
+
+| Corner | Temperature | Res | Kit's factor | Architecture's factor |
+|---|---|---|---|---|
+| slow_cold | 0 C | high | 1.0672 | 1.0465 |
+| fast_hot | 70 C | low | 0.9011 | 0.9455 |
+
+### Scaled cells
+
+The script copies every cell of ip/ to build/poly_tc/scaled/CORNER and multiplies the body length of each res_xhigh_po, l - 0.0592 um, by the corner's factor, with the heads kept as drawn. At fast_hot the 300 um poly becomes 270.33 um and the divider's top leg 2284.87 um in place of 2535.72 um. Each folder lists the new lengths in lengths.csv.
+
+A new length also changes the poly's capacitance, which the kit puts half on each end (0.106 fF/um2 over the poly's area, 4.7 fF on each end of a 300 um device). That is comparable with the gates that the delay poly drives, so the scaled copies move the RC delays by more than the factor. A second set of copies, build/poly_tc/held/CORNER, has the same lengths and a capacitor on each poly end that restores the drawn capacitance (negative at slow_cold, where the poly is longer). The held copies are the nearer to silicon, and the scaled copies bound the effect from the far side.
+
+### Benches
+
+The clock generator runs on a copy of benches/clkgen.sp that adds a measurement of the B line share after the bench's own, so every other figure is the bench's. share_min_ns is the shortest time in the last period for which the share PMOS is on (share_bar below half the rail) at a B edge, and share_left_max_v the largest voltage left between B and BN when a share ends. A second copy (clkgen_late) runs 20 us longer and measures the period from 59 to 60 us. At slow_cold the first B pulse comes less than a period before the bench's own period from 39 to 40 us, so the bench's figures there are of a generator that is still starting. The OTA and trim benches run as they are, and the regulator's current is the OTA bench's ota_supply_na plus the trim bench's divider_current_na (code 4, VOUT 1.2 V).
+
+Each run is
+
+    signoff sim crossings/poly_tc.toml BENCH -j 1 --corner CORNER --samples 0 --out build/poly_tc/runs/SET_BENCH_CORNER -D cells=FOLDER
+
+with FOLDER ip (drawn), build/poly_tc/scaled/CORNER (scaled) or build/poly_tc/held/CORNER (held), two at a time. The figures are from the schematics of the clock generator, the OTA and the divider, since none of these benches holds the pump.
+
+### Results
+
+| Figure | Limit | slow_cold drawn | slow_cold scaled | slow_cold held | fast_hot drawn | fast_hot scaled | fast_hot held |
+|---|---|---|---|---|---|---|---|
+| clkgen_dead_time, 39 to 40 us | at least 5 ns | 42.20 | 54.70 | 45.83 | 9.32 | 8.61 | 8.84 |
+| clkgen_boost_margin, 39 to 40 us | at least 5 ns | 26.19 | 33.23 | 25.94 | 7.11 | 5.94 | 6.37 |
+| clkgen_boost_swing, 39 to 40 us | at least 1.8 VIN | 1.866 | **1.799** | 1.846 | 1.823 | 1.824 | 1.823 |
+| power_uw, 39 to 40 us | | 0.650 | 0.416 | 0.769 | 2.227 | 2.206 | 2.212 |
+| start_us | | 38.30 | 39.35 | 38.47 | 11.08 | 11.08 | 11.08 |
+| share_min_ns, 39 to 40 us | | 21.96 | 23.41 | 23.64 | 7.67 | 6.65 | 7.03 |
+| share_left_max_v, 39 to 40 us | | 0.321 | 0.341 | 0.316 | 0.043 | 0.044 | 0.050 |
+| clkgen_dead_time, 59 to 60 us | at least 5 ns | 40.78 | 42.39 | 41.51 | 9.35 | 8.61 | 8.81 |
+| clkgen_boost_margin, 59 to 60 us | at least 5 ns | 26.97 | 28.27 | 25.50 | 7.11 | 5.94 | 6.38 |
+| clkgen_boost_swing, 59 to 60 us | at least 1.8 VIN | 1.878 | 1.879 | 1.879 | 1.823 | 1.824 | 1.823 |
+| power_uw, 59 to 60 us | | 0.561 | 0.566 | 0.560 | 2.224 | 2.203 | 2.220 |
+| share_min_ns, 59 to 60 us | | 21.35 | 23.50 | 23.93 | 7.71 | 6.65 | 7.03 |
+| share_left_max_v, 59 to 60 us | | 0.327 | 0.313 | 0.313 | 0.041 | 0.034 | 0.029 |
+| ota_supply | at most 100 nA | 91.1 | 91.2 | 91.2 | 95.8 | 95.8 | 95.8 |
+| divider current | | 87.0 nA | 81.5 nA | 81.5 nA | 117.7 nA | 130.6 nA | 130.6 nA |
+| regulator current | at most 0.20 uA | 0.178 | 0.173 | 0.173 | **0.214** | **0.226** | **0.226** |
+
+The drawn columns repeat the CI figures of the clkgen, OTA and trim benches exactly. At fast_hot the poly delays shorten by about 10%, and the tightest margin, B1N's return to the rail before P1 falls, drops from 7.11 ns to 6.37 ns with the capacitance held and to 5.94 ns without. The dead time falls to 8.8 ns and the share to 7.0 ns, and the swing does not move. Every clock generator row is met at fast_hot.
+
+At slow_cold the margins stay above 25 ns and every row is met in the period from 59 to 60 us. In the bench's own period the scaled copy misses clkgen_boost_swing by 0.1%, because its first B pulse comes at 39.35 us, inside the measured period, where the rail is still rising (0.765 V against 0.808 V from 59 to 60 us, and the bench reads a B1N fall time of -896 ns). The start time at slow_cold moves by up to 0.75 us with the length of the transient alone (39.35 us in the bench's run, 38.60 us in the longer run of the same scaled cells), so the bench's figures at slow_cold depend on where the start lands, and a later period would settle them.
+
+The divider's current follows 1/factor, from 117.7 to 130.6 nA at fast_hot, against about 124.5 nA with the architecture's factor. The OTA's supply does not move, because its only poly is a res_high_po, whose coefficient ngspice applies. The regulator therefore takes 0.226 uA from VOUT at fast_hot against the 0.20 uA budgeted, 0.013 uA more than the regulator_current item in signoff/pending states, and 0.173 uA at slow_cold.
+
+The script exits with 0 when every figure is read and meets its limit, 1 when a figure misses its limit (at present the regulator current at fast_hot and the swing in the bench's period at slow_cold), and 2 when a run fails or a figure is missing.
