@@ -89,12 +89,11 @@ xndown_bar1 down_bar1 down1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as
 xccouple1 up_gate1 kick1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpkeep1 up_gate1 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * 12 um carries the flying capacitors' initial 18 uA, so the phase passes 90% of VIN
-* within 10 ns at ss, 0 C. The n-well sits on the rail: at VSG = 0 the lvt device leaks 0.8 uA
-* at ff, 70 C with its well on VIN, which holds the low phase above ground and loads the cell.
-xpfinal1_0 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_1 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_2 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal1_3 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* within 10 ns at ss, 0 C
+xpfinal1_0 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal1_1 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal1_2 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal1_3 P1 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * with the rail on its gate 4 um pulls the phase down in about 5 ns at ss, 0 C
 xnfinal1 P1 down1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
@@ -202,12 +201,11 @@ xndown_bar2 down_bar2 down2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as
 xccouple2 up_gate2 kick2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpkeep2 up_gate2 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * 12 um carries the flying capacitors' initial 18 uA, so the phase passes 90% of VIN
-* within 10 ns at ss, 0 C. The n-well sits on the rail: at VSG = 0 the lvt device leaks 0.8 uA
-* at ff, 70 C with its well on VIN, which holds the low phase above ground and loads the cell.
-xpfinal2_0 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_1 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_2 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xpfinal2_3 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* within 10 ns at ss, 0 C
+xpfinal2_0 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal2_1 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal2_2 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpfinal2_3 P2 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * with the rail on its gate 4 um pulls the phase down in about 5 ns at ss, 0 C
 xnfinal2 P2 down2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 

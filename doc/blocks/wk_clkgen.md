@@ -18,6 +18,25 @@ The clock enters the rail domain through a level shifter whose pull-up is source
 
 A B window opens once a sense NMOS with the phase on its gate has discharged its node through 250 um of poly, so B rises after the phase. The window closes with the clock request, and the phase is held up until its B line has fallen, through 300 um of poly. At each B edge, B and BN first share their charge through a PMOS for about 10 ns, set by 300 um of poly in the late branch, and the drivers then finish the edge.
 
+A window also needs its phase's turn. turn2 is a latch that is set once phase 1 has been driven (drive1 high) and cleared when the clock asks for phase 1 while phase 1 is idle (request high with hold1 high), and the B2 window opens only while turn2 is set. turn1 works the same way with the phases exchanged. In steady state the latch is set half a period before its window is needed and is cleared as the window closes, so it does not move the timing. It matters when the logic is slow: without it, a B2 that rises late in every period, just as want2 falls, holds phase 2 up for good (note "The clock generator locks on a slow cell ramp at slow_cold").
+
+## Sequencer states
+
+Every state below ends by a path that works at the start-up doubler's lowest rail, or by the clock itself. The table is written for phase 2, and phase 1 is the same with the phases and the request's sense exchanged.
+
+| State | Waits for | Exit |
+|---|---|---|
+| idle, pull-down on | want2: request low and phase 1's pull-down on | the clock's next edge, and the end of phase 1's hold, which is bounded as phase 2's below |
+| driven, want2 high | own pull-down off, then the final PMOS on through the kick | a fixed chain of gates |
+| window open | turn2 set and the phase sensed high | closes when want2 falls or turn2 is cleared, and never opens if the phase does not rise |
+| held, want2 low | B2 low | B2 falls through the window, the late branch and the drivers, a fixed chain. If B2 rose so late that it is still high when the clock asks for phase 2 again, turn2 has been cleared in between (phase 1 was idle), so no B2 window opens in that half period and the hold is released by want2 alone at the next request |
+| released, hold2 high | the kick back at the rail (kick_high2), then the final NMOS on | a fixed chain of gates |
+| turn2 | set by drive1, cleared by request and hold1 | the clock's edges |
+
+The clock reaches the rail domain through the level shifter, whose pull-up is sourced from start2, so it works from VIN alone. The start-up doubler runs on the clock pin whatever the sequencer does, and each phase's kick transfer lifts the rail whenever the phase is driven up, with or without a B window.
+
+At the start-up doubler's lowest rail, about 1.3 VIN at slow_cold, one phase's release can take longer than the half period. It then falls just after the clock has turned, and the other phase misses its turn. Nothing waits in this state. The running phase falls and rises once a period, its kick transfer lifts the rail, and both phases run once the rail passes about 1.5 VIN. On the 300 us ramp at slow_cold this state lasts until the cell is at about 0.44 V.
+
 ## Equations
 
 The main doubler's two 5.9 pF flying capacitors each transfer once a period, so the rail is a source of 2 VIN behind 1/(2 f C_FLY), 85 kOhm:
