@@ -30,7 +30,7 @@ model-test:
 	iverilog -g2012 -o build/model/wattkin_tb.vvp model/wattkin_checks.sv model/wattkin.sv model/wattkin_tb.sv
 	vvp -n build/model/wattkin_tb.vvp
 
-.PHONY: gds layout-png crossings poly-tc efficiency-map
+.PHONY: gds layout-png crossings poly-tc startup-cases efficiency-map
 
 gds:
 	$(PYTHON_EXE) layout/wk_pump.py
@@ -47,6 +47,10 @@ crossings: gds
 # with every run under build/poly_tc
 poly-tc: gds
 	$(PYTHON) crossings/poly_tc.py
+
+# the 3 ms cell ramp and the shadow to 0.25 V at each corner, run once outside CI
+startup-cases: gds
+	JOBS=$${JOBS:-6} crossings/startup_cases.sh
 
 # the model bench at each corner, then the model swept over VIN and load; writes
 # doc/efficiency_map.png and benches/peak_points.sp

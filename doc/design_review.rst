@@ -100,8 +100,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - S5
      - Found in the load bench at fast_hot, VIN 0.45 V: the pump's capacity at 1.2 V (about 1.34 uA) leaves about 0.13 uA over the load and the regulator, so after the load step the output recovers with the pump's own time constant and is still moving at the end of the run.
      - medium
-     - Pending after nine recorded variants (note "Slow recovery from the load step at fast_hot, VIN 0.45 V"); the one that settles halves the divider current and brings back the slow startup tail of S4.
-     - output_load, load_regulation, loadstep_settle and loadstep_overshoots at fast_hot, VIN 0.45 V (signoff/pending).
+     - Nine variants were recorded (note "Slow recovery from the load step at fast_hot, VIN 0.45 V"). Closed with H2 below.
+     - output_load, load_regulation, loadstep_settle and loadstep_overshoots at fast_hot, VIN 0.45 V.
    * - D1
      - At the end of a transfer the conducting pfet has its gate on the recharged opposite node, so its VSG falls to one stage gain (0.19 V at slow_cold), where a 4 um pfet_01v8_lvt carries 13 nA, and each stage keeps about 0.15 V of its swing.
      - high
@@ -157,3 +157,23 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - low
      - Reworded in the plan change: no phase has a falling edge at the start of P1's window and a rising edge before its end.
      - none needed.
+   * - H1
+     - Third round, whole circuit with the extracted pump at slow_cold: the cell ramped from 0 to 0.45 V in 300 us (1 uA, 100 pF) leaves VOUT at 0.04 mV after 450 us. The sequencer wakes on the start-up doubler's rail, where B2 rises late in every period just as want2 falls, so hold2 (the NOR of want2 and B2) never releases and phase 1 is never driven.
+     - high
+     - Each B window needs its phase's turn, a latch that is set once the other phase has been driven and cleared when the clock asks for the other phase while it is idle, so a late B line cannot hold its phase for more than one period. The block note of the clock generator lists every state of the sequencer and its exit (note "The clock generator locks on a slow cell ramp at slow_cold").
+     - ramp_output and ramp_settle (300 us ramp) and ramp_fast_settle (the function bench's 10 us ramp) at every corner; planted fault ``window_without_turn``; the 3 ms ramp and the shadow to 0.25 V, run once with ``crossings/startup_cases.sh``.
+   * - H2
+     - Third round: with GATE at ground and VOUT held at 1.2 V the whole circuit's pump gives 4 to 5% less than the pump bench (1.27 against 1.345 uA at fast_hot, VIN 0.45 V), so at full load the shunt keeps about 0.06 uA and the output after the load step is still moving at the end of the run.
+     - high
+     - About two thirds of the loss is the pump's own phase charge and the clock generator's current through the cell's 1 kOhm, which the pump bench's phases skip (note "Pump capacity in the whole circuit"). The OTA draws nine tenths of its bias from VIN (about 50 nA less from VOUT), the final PMOS of the clock generator was tried with its n-well on the rail and returned to VIN, and the load bench now runs until the output and the sink's gate have settled, up to 225 us after the step.
+     - the four loaded rows at fast_hot, VIN 0.45 V; circuit_capacity (capacity bench) at every corner, printed beside the pump bench's pump_capacity_ua_045 and pump_capacity_ua_050, pending at fast_hot.
+   * - H3
+     - Third round: ngspice drops the temperature coefficient of res_xhigh_po, so the clock generator's delays and the divider's current at 0 and 70 C rest on the 25 C value. The kit's model gives tc1 = -1.47e-3 - 5e-7 rs from 25 C, about -2.5e-3/K, twice the coefficient the review quoted, so the poly is 6.7% high at slow_cold and 9.9% low at fast_hot.
+     - medium
+     - A crossing scales each res_xhigh_po body in a copy of the cells by the kit's factor and runs the clock generator bench and the regulator's current (doc/crossings.md, section "Poly temperature coefficient").
+     - ``make poly-tc`` (crossings/poly_tc.py), outside CI.
+   * - H4
+     - Third round: the drawn pump's configuration listed wk_pnp with no layout, so signoff held pump_headroom to the schematic and a 'tool:' row stood.
+     - low
+     - signoff/wk_pump.toml lists wk_pump alone, and the pump bench includes the PNP's schematic beside the extracted netlist.
+     - ``signoff run signoff/wk_pump.toml`` (pump_headroom on the extracted netlist).

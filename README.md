@@ -25,10 +25,10 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, every ro
 | Cell | Ports | Contents |
 |---|---|---|
 | wattkin | VIN VSS CLK VREF IBIAS T2 T1 T0 VOUT | top level with wire-load estimates for the lines outside the drawn pump (ip/wattkin.spice) |
-| wk_clkgen | CLK P1 P2 B1 B2 B1N B2N VIN VSS | start-up doubler on CLK, main doubler on the phases (transfers gated by the B windows and by the phase kicks), non-overlap sequencer with B windows, phase drivers with kicked gates, B and BN drivers with charge sharing |
+| wk_clkgen | CLK P1 P2 B1 B2 B1N B2N VIN VSS | start-up doubler on CLK, main doubler on the phases (transfers gated by the B windows and by the phase kicks), non-overlap sequencer with B windows that each wait for their phase's turn, phase drivers with kicked gates, B and BN drivers with charge sharing |
 | wk_pump | VIN P1 P2 B1 B2 B1N B2N GATE VOUT X4A X4B NW4 VSS | four stages with 2.91 pF MIM flying capacitors, boosted 2/0.5 um NMOS and 4/0.35 um PMOS switches, boost keepers, a stage-4 replica for the PMOS rest level (VAUX), decoupling, and the 4/2 um LVT sink; drawn (layout/wk_pump.py) |
-| wk_pnp | X4A X4B NW4 VSS | pnp_05v5 units matching the stage-4 PMOS source area; never drawn, outside LVS |
-| wk_ota | VOUT VSS INP INN OUT IBIAS VIN | PMOS-input five-transistor OTA (three 18/20 um LVT devices in series a side, six 0.75/10 um mirror devices), 2.2 pF Miller capacitor, start-up hold with a release latch, fed from VIN |
+| wk_pnp | X4A X4B NW4 VSS | pnp_05v5 units matching the stage-4 PMOS source area; never drawn, outside LVS, simulated beside the extracted pump |
+| wk_ota | VOUT VSS INP INN OUT IBIAS VIN | PMOS-input five-transistor OTA (three 18/20 um LVT devices in series a side, six 0.75/10 um mirror devices), bias split that draws nine tenths of the IBIAS current from VIN, 2.2 pF Miller capacitor, start-up hold with a release latch, fed from VIN |
 | wk_divider | VOUT FB VSS T2 T1 T0 | 12 MOhm res_xhigh_po divider, ratio 1/3 at code 4 |
 
 | Pin | Use |
@@ -36,7 +36,7 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, every ro
 | VIN | photovoltaic cell, 0.45 to 0.6 V |
 | CLK | 1 MHz clock at VIN swing |
 | VREF | 0.4 V reference |
-| IBIAS | 50 nA sunk out of the pin |
+| IBIAS | 50 nA sunk out of the pin, about 45 nA of it drawn from VIN |
 | T2 T1 T0 | static trim straps to VOUT or VSS; code 4 (T2 high) is the untrimmed setting |
 | VOUT | 1.2 V output |
 
@@ -118,7 +118,7 @@ Every locked row is met at tt, slow_cold and fast_hot except the loaded rows at 
 - The regulator takes 0.214 uA from VOUT at fast_hot against the 0.20 uA budgeted.
 - At the crossings pump_capacity misses by 0.2% (ff, cap high, 70 C); every other block row is met there and the six function crossings regulate.
 
-Five faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); one flying capacitor drawn at half its area in the pump's layout (pump_output_resistance, a model row, fails at fast_hot); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
+Six faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); both B windows opened without their turn in the clock generator (ramp_output fails at slow_cold, where the output stays at zero); one flying capacitor drawn at half its area in the pump's layout (pump_output_resistance, a model row, fails at fast_hot); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
 
 ## Use
 
@@ -127,7 +127,7 @@ Two commands on a fresh machine:
     make sim     # the function bench at the typical corner, prints VOUT
     make test    # the measurement tests, the layout, then signoff run on every configuration, then the pending list
 
-The project needs `signoff`, the machine's sign-off command, with ngspice, Icarus Verilog (iverilog and vvp, for the model), the sky130A kit under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make gds` writes build/gds/wk_pump.gds, `make layout-png` redraws doc/wk_pump_layout.png, and `make crossings` runs the crossings outside CI (doc/crossings.md). `make model-test` runs the model's self-checking bench, `make efficiency-map` runs the model bench at each corner and redraws doc/efficiency_map.png and benches/peak_points.sp (it needs matplotlib, which it installs where it is missing), and `python3 doc/plots.py build/signoff/wattkin` redraws the datasheet's plots from the run folder of a `signoff run signoff/wattkin.toml`, and needs matplotlib, which CI does not install.
+The project needs `signoff`, the machine's sign-off command, with ngspice, Icarus Verilog (iverilog and vvp, for the model), the sky130A kit under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make gds` writes build/gds/wk_pump.gds, `make layout-png` redraws doc/wk_pump_layout.png, `make crossings` runs the crossings outside CI, `make poly-tc` the crossing with the poly's temperature coefficient, and `make startup-cases` the 3 ms cell ramp and the shadow to 0.25 V at each corner (doc/crossings.md). `make model-test` runs the model's self-checking bench, `make efficiency-map` runs the model bench at each corner and redraws doc/efficiency_map.png and benches/peak_points.sp (it needs matplotlib, which it installs where it is missing), and `python3 doc/plots.py build/signoff/wattkin` redraws the datasheet's plots from the run folder of a `signoff run signoff/wattkin.toml`, and needs matplotlib, which CI does not install.
 
 ## Layout of the repository
 
@@ -138,7 +138,7 @@ The project needs `signoff`, the machine's sign-off command, with ngspice, Icaru
 | benches/ | ngspice decks, the shared harness (cell source impedance, clock, reference, bias sink, load) and the settled operating point |
 | wkmeas/ | per-period averaging, settling, overshoot counting, ripple, efficiency and device stress, run after each whole-circuit deck |
 | signoff/ | the configurations, the locked limits and the pending list |
-| crossings/ | the crossings configuration and its runner, outside CI |
+| crossings/ | the configurations and runners of the crossings, the poly's temperature coefficient and the start-up cases, outside CI |
 | tests/ | tests of wkmeas, their cases, and the planted faults |
 | model/ | the behavioural model, its Icarus testbench, the evaluation top that the model bench drives and the efficiency map script |
 | doc/ | the datasheet, the model, the efficiency map, the block notes, the script of the datasheet's plots, the design review table, the crossings, the layout picture and the notes on design failures |

@@ -1,6 +1,6 @@
 # Error amplifier and start-up hold (wk_ota)
 
-wk_ota compares FB, a third of VOUT, with the 0.4 V reference and drives GATE, the sink's gate in the pump. It is a five-transistor OTA with a PMOS input pair, supplied from VOUT and biased from the IBIAS pin, with a Miller capacitor from GATE to VOUT. A start-up hold, supplied from VIN, clamps GATE near the sink's turn-on until the OTA can take over, and then draws nothing.
+wk_ota compares FB, a third of VOUT, with the 0.4 V reference and drives GATE, the sink's gate in the pump. It is a five-transistor OTA with a PMOS input pair, supplied from VOUT and biased from the IBIAS pin, with a Miller capacitor from GATE to VOUT. Nine tenths of the pin current are drawn from VIN, so the OTA takes about 45 nA from VOUT. A start-up hold, supplied from VIN, clamps GATE near the sink's turn-on until the OTA can take over, and then draws nothing.
 
 | Port | Use |
 |---|---|
@@ -9,12 +9,14 @@ wk_ota compares FB, a third of VOUT, with the 0.4 V reference and drives GATE, t
 | INP | FB from the divider, GATE rises with it |
 | INN | VREF, 0.4 V |
 | OUT | GATE |
-| IBIAS | 50 nA sunk out of the pin by the host |
-| VIN | supply of the hold, its latch and its power-on reset |
+| IBIAS | 50 nA sunk out of the pin by the host, nine tenths of it from VIN |
+| VIN | supply of the hold, its latch, its power-on reset and most of the bias current |
 
 ## Equations
 
-The bias diode, an 8/8 um LVT PMOS, carries the 50 nA that the pin sinks, and the 6.4/8 um tail copies 0.8 of it, 40 nA. The pair works in weak inversion, so each side's transconductance is about I_TAIL / (2 n U_T), 0.55 uS at tt. The DC gain is that transconductance times the output resistance of the long pair and mirror stacks at GATE.
+Ten equal native 1/20 um NMOS units share the pin current at a common source on IBIAS. Once the hold has released, nine have their drains on VIN and the tenth, the split, has its drain on the bias diode at VOUT, so the diode carries about 5 nA and VIN the rest. The pin then sits one native VGS below VIN, 0.22 V at slow_cold and VIN 0.45 V, which leaves the host's sink in saturation. The bias diode is two 3/20 um LVT PMOS in series, whose VSG at 5 nA is within 1 mV of an 8/8 um diode's at 50 nA, and the 6.4/8 um tail copies eight times its current, 40 nA. Every nA that the OTA takes from VOUT costs the pump five from the cell, so the split leaves the pump about 50 nA more for the shunt (note "IBIAS pin headroom with the bias fed from VIN").
+
+While the hold is engaged the nine units are off (their gates are on RUN, the complement of HOLD), the split takes the whole pin current out of the bias node, and an 8/8 um diode switched in beside the bias diode gives the released VSG at that current. Without it, a 5 nA bias node on a fast ramp rose above VOUT and starved the keeper, and the hold released near 0.7 V (note "Early release with a 5 nA bias node"). The pair works in weak inversion, so each side's transconductance is about I_TAIL / (2 n U_T), 0.55 uS at tt. The DC gain is that transconductance times the output resistance of the long pair and mirror stacks at GATE.
 
 Round the loop, a change of VOUT reaches FB as a third of itself, GATE as A/3 of itself, the sink current through the sink's transconductance g_SINK, and the pump's output current through the multiplication M of the well and the PNP. The pump's output resistance R_OUT closes the loop:
 
@@ -28,8 +30,10 @@ The Miller capacitor C_M makes GATE an integrator of the error, and near the tar
 
 | Device | Size | Reason |
 |---|---|---|
-| bias diode | pfet_01v8_lvt 8/8 um | a pfet_01v8 diode left the host's bias sink with 0.18 V at tt |
-| tail | pfet_01v8_lvt 6.4/8 um | 0.8 of the bias, so bias and tail stay under 100 nA with the bias sink a few percent high, and the long channel keeps the ratio from following the tail's VDS |
+| bias split | ten nfet_05v0_nvt 1/20 um, common source on IBIAS | the native VGS moves far less over the corners than an LVT PMOS diode's VSG, which at VIN 0.45 V left the pin 0.06 V at slow_cold and too little VSD to copy at fast_hot. Equal units, because in narrow native devices the threshold rises |
+| bias diode | two pfet_01v8_lvt 3/20 um in series | within 1 mV of an 8/8 um diode at 50 nA over the corners |
+| hold bias | pfet_01v8_lvt 8/8 um behind a 1/4 um switch on HOLDOUT | gives the released VSG at the whole pin current while held. At 1/2 um the switch's off leakage lowered the tail by 8% at fast_hot |
+| tail | pfet_01v8_lvt 6.4/8 um | eight times the bias diode's current, and the long channel keeps the ratio from following the tail's VDS |
 | input pair | three pfet_01v8_lvt 18/20 um in series a side, n-well at VOUT | W/L 0.3 raises VSG and leaves 0.36 V across the pair at fast_hot with the LVT sink. 1080 um2 a side holds the offset, and the body effect lifts the tail where the pair's drain headroom is least (design review, rows R3, R4 and G3). |
 | mirror | six nfet_01v8 0.75/10 um in series a side | half the gate of 1.5/20 um at the same W/L, so the mirror charges within microseconds of the release (design review, row S4) |
 | Miller capacitor | cap_mim_m3_1 33.2 x 33.2 um, 2.2 pF | 3 pF left the slow_cold power-up creeping back from the release dip, and 1.5 pF overshot by 9% at VIN 0.6 V |

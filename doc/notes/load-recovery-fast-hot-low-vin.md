@@ -50,9 +50,4 @@ It also lengthens the slow tail after the release at slow_cold, where startup_se
 (note "Output dip at the hold release, slow_cold startup"), and no capacitor on FB removes that
 tail without raising the startup overshoot past 10%.
 
-**Status.** The OTA with the smaller mirror and 2.2 pF is kept, because it meets startup_settle at
-the slow corner's own VIN. The rows output_load, load_regulation, loadstep_settle and
-loadstep_overshoots at fast_hot, VIN 0.45 V stay on signoff/pending with the figure above. The
-remaining levers are more pump capacity at 1.2 V, which the capacity window does not allow (note
-"Pump capacity window with boosted switches"), or less regulator current without the divider's
-slow tail, for example a pair with less gate capacitance and a release sense sized to match it.
+**Fix.** Two changes close the point. The OTA now draws nine tenths of its bias current from VIN, so the regulator takes about 50 nA less from VOUT and the shunt keeps about 0.11 uA at full load (note "Pump capacity in the whole circuit"). With that current the output dips to 1.150 V after the step and passes 1.2 V again at about 190 us, but the loop then swings slowly and lightly damped, with a period of a few hundred us, so the 200 us bench still ended while it moved. The load bench now runs in 10 us pieces after the step until the output and the sink's gate have both settled, up to 300 us (note "Runs that end once settled"). In the probe run that made this change (`signoff sim signoff/wattkin.toml load --corner fast_hot --at vdd=0.45 --samples 0`, OTA bias from VIN) the run went to 300 us and gave the loaded output at 1.1987 V, 1.50 mV/uA of load regulation, 64 us to settle within 2% and one overshoot, all within their rows. The other load runs end where they did before, between 185 and 200 us.

@@ -15,6 +15,4 @@ slow tail (startup_settle 177 us against 150 us; note "Output dip at the hold re
 startup"). A 3.3 pF capacitor from FB to ground removes the tail and lets the startup overshoot
 pass 10%. The divider stays at 12 MOhm.
 
-**Status.** Not mended. The pump's headroom row on the extracted core is still met at 1.2 uA
-(1.305 V at its slow corner against 1.26 V), which covers the extra 14 nA; the item stands on
-signoff/pending as regulator_current.
+**Fix.** The OTA's bias current is drawn from VIN through a native split, and only the split's tenth, about 5 nA, and the 40 nA tail come from VOUT (notes "IBIAS pin headroom with the bias fed from VIN" and "Early release with a 5 nA bias node"). The ota bench gives 44.9, 44.1 and 44.9 nA at tt, slow_cold and fast_hot (schematic), so the regulator takes about 0.163 uA from VOUT at fast_hot. With the poly's temperature coefficient applied to the divider in a copy of the cells, the same figure is 0.176 uA at fast_hot (doc/crossings.md, section "Poly temperature coefficient"), within the 0.20 uA budget.
