@@ -4,7 +4,7 @@ wattkin load step from a settled state
 
 vvin vin_src 0 {vdd}
 vref_src vref_src 0 0.4
-vload_level load_level 0 pwl(0 0 75u 0 75.1u 1u)
+vload_level load_level 0 dc 0
 cload vout 0 100p
 
 .param settled_load=0
@@ -17,16 +17,28 @@ save v(vout) v(xdut.fb) v(vref_pin) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_me
 save v(xdut.gate) v(xdut.nw4) v(xdut.xclkgen.rail)
 * reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns
 option reltol=1e-3 nodedamping=1
-let check_from = 115u
-let last = 300u
+
+* no load until settled, from 40 us and at most until 75 us, then 1 uA until settled again, up to
+* 225 us after the step
+let check_from = 40u
+let last = 75u
 stop when time > $&check_from
-tran 5n $&last
+tran 5n 300u
 .include $ROOT/benches/settle.spice
+let step_time = now
+alter vload_level dc=1u
+delete all
+let check_from = step_time + 40u
+let last = step_time + 225u
+stop when time > $&check_from
+resume
+.include $ROOT/benches/settle.spice
+
 set wr_singlescale
 set wr_vecnames
 wrdata load.txt v(vout) v(xdut.fb) v(vref_pin) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter) v(xdut.gate) v(xdut.nw4) v(xdut.xclkgen.rail)
 echo "period 1e-6" > schedule.txt
-echo "step 75e-6" >> schedule.txt
+echo "step $&step_time" >> schedule.txt
 echo "stop $&now" >> schedule.txt
 echo "window 10e-6" >> schedule.txt
 echo "iload 1e-6" >> schedule.txt

@@ -1,8 +1,8 @@
 * run on in 10 us pieces until three groups of ten periods agree within 0.5 mV on vout, half of
 * what the measurement allows, and within 1 mV on the sink's gate, or until last. The gate term
 * keeps a slow swing of the loop from passing at its crest, where vout is flat for tens of us. The
-* deck sets last and starts the transient with a stop at its first check. A piece that adds no
-* time ends the loop, so a failed run stops here.
+* deck sets last and pauses the transient at its first check, and it can run this twice, before
+* and after a step. A piece that adds no time ends the loop, so a failed run stops here.
 let settled = 0
 while settled = 0
   let now = time[length(time) - 1]
@@ -25,7 +25,7 @@ while settled = 0
   end
   if settled = 0
     delete all
-    let next = now + 10u
+    let next = min(now + 10u, last)
     stop when time > $&next
     resume
     if time[length(time) - 1] < now + 1n

@@ -123,12 +123,13 @@ def plot_load_step(run):
         except MeasureError as error:
             print(f"skipped {corner}, {vdd:g} V: {error}", file=sys.stderr)
             continue
+        # each run steps its load once it has settled, so time is taken from its own step
         period, step = schedule["period"], schedule["step"]
         starts, means = period_means(wave["time"], wave["v(vout)"], period, step - 25 * period, schedule["stop"])
-        axis.plot(1e6 * (starts + period / 2), means, STYLES[vdd], color=CORNERS[corner],
+        axis.plot(1e6 * (starts + period / 2 - step), means, STYLES[vdd], color=CORNERS[corner],
                   label=f"{corner}, VIN {vdd:g} V")
-    axis.axvline(1e6 * step, color="grey", linewidth=0.6)
-    axis.set_xlabel(f"time (us), 0 to 1 uA at {1e6 * step:g} us")
+    axis.axvline(0, color="grey", linewidth=0.6)
+    axis.set_xlabel("time from the 0 to 1 uA step (us)")
     axis.set_ylabel("VOUT, clock-period mean (V)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="lower right")
