@@ -28,7 +28,7 @@ Every pump switch takes its gate from a boost node. The clock generator doubles 
                                                           T2 T1 T0
 ```
 
-The OTA runs from VOUT and its start-up hold from VIN, and the 2.2 pF Miller capacitor joins GATE to VOUT. The pump and its sink are drawn as the pump core. The PNP is the pump's own well and is never drawn. The clock generator, OTA and divider exist as schematics.
+The OTA runs from VOUT, and its start-up hold and nine tenths of its bias current from VIN. The 2.2 pF Miller capacitor joins GATE to VOUT. The pump and its sink are drawn as the pump core. The PNP is the pump's own well and is never drawn. The clock generator, OTA and divider exist as schematics.
 
 | Block | Note |
 |---|---|
@@ -46,7 +46,7 @@ The OTA runs from VOUT and its start-up hold from VIN, and the 2.2 pF Miller cap
 | VSS | ground | 0 V | |
 | CLK | input | 1 MHz, VIN swing | free-running clock, never gated, about 1.1 pF of load |
 | VREF | input | 0.4 V | reference |
-| IBIAS | bias | 50 nA sunk out of the pin | bias of the OTA, drawn from VOUT |
+| IBIAS | bias | 50 nA sunk out of the pin, at 0.22 V or more with VIN 0.45 V | bias of the OTA, about 45 nA of it drawn from VIN and 5 nA from VOUT |
 | T2, T1, T0 | input | static, strapped to VOUT or VSS | trim code with T2 as the most significant bit, code 4 (T2 high) untrimmed |
 | VOUT | output | 1.2 V | the regulated rail |
 
