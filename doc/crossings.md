@@ -103,27 +103,24 @@ with FOLDER ip (drawn), build/poly_tc/scaled/CORNER (scaled) or build/poly_tc/he
 
 | Figure | Limit | slow_cold drawn | slow_cold scaled | slow_cold held | fast_hot drawn | fast_hot scaled | fast_hot held |
 |---|---|---|---|---|---|---|---|
-| clkgen_dead_time, 39 to 40 us | at least 5 ns | 42.20 | 54.70 | 45.83 | 9.32 | 8.61 | 8.84 |
-| clkgen_boost_margin, 39 to 40 us | at least 5 ns | 26.19 | 33.23 | 25.94 | 7.11 | 5.94 | 6.37 |
-| clkgen_boost_swing, 39 to 40 us | at least 1.8 VIN | 1.866 | **1.799** | 1.846 | 1.823 | 1.824 | 1.823 |
-| power_uw, 39 to 40 us | | 0.650 | 0.416 | 0.769 | 2.227 | 2.206 | 2.212 |
-| start_us | | 38.30 | 39.35 | 38.47 | 11.08 | 11.08 | 11.08 |
-| share_min_ns, 39 to 40 us | | 21.96 | 23.41 | 23.64 | 7.67 | 6.65 | 7.03 |
-| share_left_max_v, 39 to 40 us | | 0.321 | 0.341 | 0.316 | 0.043 | 0.044 | 0.050 |
-| clkgen_dead_time, 59 to 60 us | at least 5 ns | 40.78 | 42.39 | 41.51 | 9.35 | 8.61 | 8.81 |
-| clkgen_boost_margin, 59 to 60 us | at least 5 ns | 26.97 | 28.27 | 25.50 | 7.11 | 5.94 | 6.38 |
-| clkgen_boost_swing, 59 to 60 us | at least 1.8 VIN | 1.878 | 1.879 | 1.879 | 1.823 | 1.824 | 1.823 |
-| power_uw, 59 to 60 us | | 0.561 | 0.566 | 0.560 | 2.224 | 2.203 | 2.220 |
-| share_min_ns, 59 to 60 us | | 21.35 | 23.50 | 23.93 | 7.71 | 6.65 | 7.03 |
-| share_left_max_v, 59 to 60 us | | 0.327 | 0.313 | 0.313 | 0.041 | 0.034 | 0.029 |
-| ota_supply | at most 100 nA | 91.1 | 91.2 | 91.2 | 95.8 | 95.8 | 95.8 |
+| clkgen_dead_time, 39 to 40 us | at least 5 ns | 42.04 | 43.56 | 42.78 | 9.70 | 8.95 | 9.15 |
+| clkgen_boost_margin, 39 to 40 us | at least 5 ns | 19.31 | 20.84 | 18.44 | 10.77 | 9.10 | 9.53 |
+| clkgen_boost_swing, 39 to 40 us | at least 1.8 VIN | 1.878 | 1.879 | 1.879 | 1.818 | 1.819 | 1.819 |
+| power_uw, 39 to 40 us | | 0.579 | 0.579 | 0.578 | 2.286 | 2.275 | 2.283 |
+| start_us | | 34.30 | 34.53 | 33.48 | 11.09 | 11.08 | 11.08 |
+| share_min_ns, 39 to 40 us | | 24.24 | 26.87 | 26.30 | 7.67 | 6.74 | 7.17 |
+| share_left_max_v, 39 to 40 us | | 0.309 | 0.297 | 0.300 | 0.035 | 0.032 | 0.041 |
+| clkgen_dead_time, 59 to 60 us | at least 5 ns | 41.92 | 43.53 | 42.62 | 9.67 | 8.95 | 9.16 |
+| clkgen_boost_margin, 59 to 60 us | at least 5 ns | 19.34 | 20.54 | 18.61 | 10.77 | 9.18 | 9.48 |
+| clkgen_boost_swing, 59 to 60 us | at least 1.8 VIN | 1.879 | 1.880 | 1.879 | 1.818 | 1.819 | 1.819 |
+| ota_supply | at most 100 nA | 44.1 | 44.1 | 44.1 | 45.0 | 44.9 | 44.9 |
 | divider current | | 87.0 nA | 81.5 nA | 81.5 nA | 117.7 nA | 130.6 nA | 130.6 nA |
-| regulator current | at most 0.20 uA | 0.178 | 0.173 | 0.173 | **0.214** | **0.226** | **0.226** |
+| regulator current | at most 0.20 uA | 0.131 | 0.126 | 0.126 | 0.163 | 0.176 | 0.176 |
 
-The drawn columns repeat the CI figures of the clkgen, OTA and trim benches exactly. At fast_hot the poly delays shorten by about 10%, and the tightest margin, B1N's return to the rail before P1 falls, drops from 7.11 ns to 6.37 ns with the capacitance held and to 5.94 ns without. The dead time falls to 8.8 ns and the share to 7.0 ns, and the swing does not move. Every clock generator row is met at fast_hot.
+These figures come from the second `make poly-tc` run (two jobs, on the tree of commit 2afa214), with the turn latches in the clock generator and the OTA's bias drawn from VIN; the drawn columns repeat the clkgen, ota and trim benches of that tree. At fast_hot the poly delays shorten by about 10%, and the tightest margin, B1N's return to the rail before P1 falls, drops from 10.77 ns to 9.53 ns with the capacitance held and to 9.10 ns without. The dead time falls to 9.0 ns and the share to 6.7 ns, and the swing does not move. At slow_cold the margins stay above 18 ns. Every clock generator row is met at both corners, in both periods.
 
-At slow_cold the margins stay above 25 ns and every row is met in the period from 59 to 60 us. In the bench's own period the scaled copy misses clkgen_boost_swing by 0.1%, because its first B pulse comes at 39.35 us, inside the measured period, where the rail is still rising (0.765 V against 0.808 V from 59 to 60 us, and the bench reads a B1N fall time of -896 ns). The start time at slow_cold moves by up to 0.75 us with the length of the transient alone (39.35 us in the bench's run, 38.60 us in the longer run of the same scaled cells), so the bench's figures at slow_cold depend on where the start lands, and a later period would settle them.
+The divider's current follows 1/factor, from 117.7 to 130.6 nA at fast_hot, against about 124.5 nA with the architecture's factor. The OTA's supply does not move, because its only poly is a res_high_po, whose coefficient ngspice applies. The regulator therefore takes 0.176 uA from VOUT at fast_hot with the coefficient, within the 0.20 uA budget, and 0.126 uA at slow_cold.
 
-The divider's current follows 1/factor, from 117.7 to 130.6 nA at fast_hot, against about 124.5 nA with the architecture's factor. The OTA's supply does not move, because its only poly is a res_high_po, whose coefficient ngspice applies. The regulator therefore takes 0.226 uA from VOUT at fast_hot against the 0.20 uA budgeted, 0.013 uA more than the regulator_current item in signoff/pending states, and 0.173 uA at slow_cold.
+A run of the same crossing on the cells of commit 8472f48, the generator before the turn latches and the OTA with its bias from VOUT, gave 0.226 uA at fast_hot (0.096 uA of OTA supply with 0.131 uA of divider), which the OTA's new bias branch has closed, and 7.11 ns falling to 6.37 ns (held) for the fast_hot margin.
 
-The script exits with 0 when every figure is read and meets its limit, 1 when a figure misses its limit (at present the regulator current at fast_hot and the swing in the bench's period at slow_cold), and 2 when a run fails or a figure is missing.
+The script exits with 0 when every figure is read and meets its limit, 1 when a figure misses its limit, and 2 when a run fails or a figure is missing. The second run exited with 0.
