@@ -16,7 +16,7 @@ save v(vout) v(xdut.gate)
 * reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns
 option reltol=1e-3 nodedamping=1
 
-* 1% up once settled, from 40 us and at most until 75 us, then 70 us of response
+* 1% up once settled, from 40 us and at most until 75 us, then 55 us of response
 let check_from = 40u
 let last = 75u
 stop when time > $&check_from
@@ -25,7 +25,7 @@ tran 5n 145u
 let step_time = now
 alter vref_src dc=0.404
 delete all
-let stop_time = step_time + 70u
+let stop_time = step_time + 55u
 stop when time > $&stop_time
 resume
 let now = time[length(time) - 1]

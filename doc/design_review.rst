@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Their findings, and the cases of a second reading of the plan, are kept here with the test or run that covers each. A row marked pending is on ``signoff/pending`` with its figure. Figures in the R rows come from the reviewers' hand analysis of the plan; figures in the S and F rows come from simulation of the schematic; the D rows come from a reviewer's hand analysis with single-device operating points, and the G rows from a fresh review of the four-phase gate drive, worked by hand and checked with small decks on the kit's models. Figures in the Covered by column come from the benches named there: block benches of the schematic, except the pump, and whole-circuit benches with the extracted pump core beside the other blocks' schematics.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Their findings, and the cases of a second reading of the plan, are kept here with the test or run that covers each. A row marked pending is on ``signoff/pending`` with its figure. Figures in the R rows come from the reviewers' hand analysis of the plan; figures in the S and F rows come from simulation of the schematic; the D rows come from a reviewer's hand analysis with single-device operating points, and the G rows from a fresh review of the four-phase gate drive, worked by hand and checked with small decks on the kit's models. The H rows come from a third review of the landed design, which ran the whole circuit as a user's board would drive it (slow cell ramps, the pump's capacity with the sink off, the poly's value over temperature). Figures in the Covered by column come from the benches named there: block benches of the schematic, except the pump, and whole-circuit benches with the extracted pump core beside the other blocks' schematics.
 
 .. list-table::
    :header-rows: 1

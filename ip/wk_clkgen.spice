@@ -99,8 +99,8 @@ xnfinal1 P1 down1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 
 
 * phase 1 turn, set once phase 2 has been driven
 * cleared when the clock asks for phase 2 while phase 2 is idle, so a B1 window opens at
-* most once for each turn of phase 2. Without it a slow rail could leave B1 rising just
-* as want1 falls in every period, which holds phase 1 up for good (see the block note).
+* most once for each turn of phase 2. Without it a slow rail could leave B1 rising just as
+* want1 falls in every period, which holds phase 1 up for good (see the block note).
 xpturn1_0 turn1_a turn1_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpturn1_1 turn1 request_bar turn1_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpturn1_2 turn1 hold2 turn1_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -111,6 +111,9 @@ xpturn_bar1_0 turn1_c turn1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 a
 xpturn_bar1_1 turn1_bar drive2 turn1_c rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnturn_bar1_0 turn1_bar turn1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnturn_bar1_1 turn1_bar drive2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* 18 fF holds the turn through the edges of its inputs. With only gates on it, the few ns in which
+* the clear's inputs cross as the clock turns flipped it in one period of twenty at fast_hot
+xcturn1 turn1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * B1 window, opened once P1 is up
 * the sense nmos has only the phase on its gate, and the poly sets the rise margin at fast_hot
@@ -211,8 +214,8 @@ xnfinal2 P2 down2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 
 
 * phase 2 turn, set once phase 1 has been driven
 * cleared when the clock asks for phase 1 while phase 1 is idle, so a B2 window opens at
-* most once for each turn of phase 1. Without it a slow rail could leave B2 rising just
-* as want2 falls in every period, which holds phase 2 up for good (see the block note).
+* most once for each turn of phase 1. Without it a slow rail could leave B2 rising just as
+* want2 falls in every period, which holds phase 2 up for good (see the block note).
 xpturn2_0 turn2_a turn2_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpturn2_1 turn2 request turn2_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpturn2_2 turn2 hold1 turn2_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -223,6 +226,9 @@ xpturn_bar2_0 turn2_c turn2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 a
 xpturn_bar2_1 turn2_bar drive1 turn2_c rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnturn_bar2_0 turn2_bar turn2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnturn_bar2_1 turn2_bar drive1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* 18 fF holds the turn through the edges of its inputs. With only gates on it, the few ns in which
+* the clear's inputs cross as the clock turns flipped it in one period of twenty at fast_hot
+xcturn2 turn2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * B2 window, opened once P2 is up
 * the sense nmos has only the phase on its gate, and the poly sets the rise margin at fast_hot

@@ -55,6 +55,25 @@ These come from the fourth `make crossings` run. Every case starts and regulates
 
 The stretch case at VIN 0.40 V and 0.5 uA, which the function bench also runs, starts at tt_cold, tt_hot, ss_hot and ff_cold but is still moving at the end of the run (5.5 to 9.1 mV between the last two groups of 10 periods), and does not start at slow_cold and fast_hot (below 0.001 V).
 
+## Start-up cases
+
+`make startup-cases` (crossings/startup_cases.sh, on the ramp_long and sag benches of crossings/crossings.toml) runs two start-ups of the whole circuit that CI does not, with 1 uA and 100 pF. The ramp takes the cell from 0 to the corner's VIN in 3 ms (benches/ramp.sp with `--at ramp=3m`). The shadow starts settled at the corner's VIN, takes the cell to 0.25 V in 100 us, holds it there for 100 us and brings it back in 100 us (benches/sag.sp), and its settling is counted from the cell's return at 350 us. Both run until the output has settled (note "Runs that end once settled"), and both use the extracted pump with the schematic blocks.
+
+| Case | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 3 ms ramp: cell when VOUT passes 0.1 V | 0.381 V | 0.428 V | 0.453 V |
+| 3 ms ramp: cell when VOUT passes 1.14 V | 0.424 V | 0.450 V | 0.487 V |
+| 3 ms ramp: settled output | 1.1983 V | 1.1993 V | 1.1988 V |
+| 3 ms ramp: settling after the ramp's end | 0 us | 55 us | 0 us |
+| 3 ms ramp: overshoot | 3.9% | 3.3% | 3.9% |
+| shadow: lowest VOUT in the shadow | 0.3 mV | 0.03 mV | 0.6 mV |
+| shadow: lowest rail in the shadow | 0.389 V | 0.491 V | 0.137 V |
+| shadow: settled output | 1.1991 V | 1.1993 V | 1.1994 V |
+| shadow: settling after the cell's return | 94 us | 156 us | 75 us |
+| shadow: overshoot | 2.6% | 3.2% | 2.8% |
+
+These come from one `make startup-cases` run on the cells of commit 2afa214; the cell voltages are the source's value at that time, 1 kOhm ahead of the pin. Every case starts, and none waits: in the shadow the output falls to zero while the cell is at 0.25 V, and the generator and the loop start again from whatever state the shadow left them in. On the slow ramp the pump starts only once the cell is at 0.43 V at slow_cold and at 0.45 V at fast_hot, where the leakage of the LVT logic at 70 C holds the start-up doubler's rail lowest. At fast_hot the output passes 1.14 V with the cell at 0.487 V, above the 0.45 V at which the CI corner's startup row steps it. The same ramp at ff, 70 C ending at VIN 0.45 V (ff_hot_low_vin) is in the table below.
+
 ## Poly temperature coefficient
 
 ngspice applies no temperature coefficient to the body of res_xhigh_po. The kit writes the body's resistance as an expression of its own voltages, and ngspice leaves out the tc1, tc2 and tnom of the body's .model on such a resistor, so every run simulates the poly at its 25 C value. The clock generator's dead time, B margins and B line share rest on res_xhigh_po_0p35 delays (150, 250 and 300 um), and most of the regulator's current at 70 C is the divider's, 12 MOhm of res_xhigh_po_0p69. `make poly-tc` (crossings/poly_tc.py on crossings/poly_tc.toml) runs this crossing outside CI. Every run keeps its folder and log under build/poly_tc/runs, and build/poly_tc/summary.md holds the tables that the script prints.

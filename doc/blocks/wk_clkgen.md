@@ -18,7 +18,7 @@ The clock enters the rail domain through a level shifter whose pull-up is source
 
 A B window opens once a sense NMOS with the phase on its gate has discharged its node through 250 um of poly, so B rises after the phase. The window closes with the clock request, and the phase is held up until its B line has fallen, through 300 um of poly. At each B edge, B and BN first share their charge through a PMOS for about 10 ns, set by 300 um of poly in the late branch, and the drivers then finish the edge.
 
-A window also needs its phase's turn. turn2 is a latch that is set once phase 1 has been driven (drive1 high) and cleared when the clock asks for phase 1 while phase 1 is idle (request high with hold1 high), and the B2 window opens only while turn2 is set. turn1 works the same way with the phases exchanged. In steady state the latch is set half a period before its window is needed and is cleared as the window closes, so it does not move the timing. It matters when the logic is slow: without it, a B2 that rises late in every period, just as want2 falls, holds phase 2 up for good (note "The clock generator locks on a slow cell ramp at slow_cold").
+A window also needs its phase's turn. turn2 is a latch that is set once phase 1 has been driven (drive1 high) and cleared when the clock asks for phase 1 while phase 1 is idle (request high with hold1 high), and the B2 window opens only while turn2 is set. 18 fF on each turn node holds the latch through the few ns in which the clock's edge and the other phase's release cross. turn1 works the same way with the phases exchanged. In steady state the latch is set half a period before its window is needed and is cleared as the window closes, so it does not move the timing. It matters when the logic is slow: without it, a B2 that rises late in every period, just as want2 falls, holds phase 2 up for good (note "The clock generator locks on a slow cell ramp at slow_cold").
 
 ## Sequencer states
 
@@ -70,6 +70,7 @@ Two rows bound the timing. clkgen_dead_time is the smaller of the two gaps betwe
 | share switch | pfet_01v8_lvt 2/0.5 um | |
 | B and BN drivers | pfet_01v8_lvt 1.2/0.5 um, nfet_01v8_lvt 0.7/0.5 um | |
 | logic | 0.42 um devices, PMOS at l 0.5, NMOS at l 0.15 | at l 0.35 the PMOS leakage at VSG = 0 outweighs their smaller gates |
+| turn latches | an AND-OR-invert and a NOR a phase, logic devices, cap_mim_m3_1 3 x 3 um on each turn node | the latch only has to settle within half a period. PMOS at l 1 um gave the same boost swing at ff, 70 C, VIN 0.45 V, so they stay at l 0.5. Without the capacitor the latch was lost in passing at fast_hot, and with 18 fF it still clears within the half period at slow_cold's lowest rail (note "The clock generator locks on a slow cell ramp at slow_cold") |
 | delay poly | res_xhigh_po_0p35, 150 um (request), 250 um (window), 300 um (hold), 300 um (late branch) | the poly sets the dead time and the margins at fast_hot |
 | clamp diodes | diode_pw2nd_05v5, 0.25 um2, on the six poly ends | keep a node that sees only gates or a PMOS drain within a junction drop of ground during a Newton step |
 

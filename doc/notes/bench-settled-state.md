@@ -41,3 +41,15 @@ so the copy keeps the settled current and the step comes at 75 us. The load benc
 200 us and the reference step to 145 us, where the slowest runs that settle (tt and slow_cold,
 VIN 0.45 V) are within 0.3 mV.
 
+
+## Start-up doubler and request left free
+
+With the turn latches in the clock generator and the OTA's bias from VIN, the CI run of commit
+736aa51 gave no figure for the load bench at tt, VIN 0.6 V, and at tt, VIN 0.6 V, mismatch samples
+1 and 5: the output was still moving before the step. A copy of the deck that saves the sequencer
+(80 us, same corner) showed the operating point putting request high, with the start-up doubler's
+nodes near VIN. Phase 1 was driven at once, its window was blocked because turn1 came up cleared,
+the level shifter did not toggle until the start-up doubler recovered, and phase 1 stayed up for
+20 us while VOUT sagged by 75 mV. The written state now also pins start1 at VIN, start2 and
+request_bar at 1.8 VIN, request low and both turns set, which is the generator's state in the dead
+time before phase 1 with the clock low. The same deck then settles within 20 us.

@@ -36,6 +36,20 @@ state the latch is set half a period before its window is needed and cleared as 
 anyway, so the margins hardly move. The same copy of the ramp deck then gives the rail at 0.75 to
 0.82 V from 310 us and VOUT at 1.2 V by 425 us.
 
+**The latch lost in passing.** With only gates on its nodes the latch was cleared in passing at
+fast_hot, VIN 0.5 V, in one period of twenty: as the clock turns, request_bar falls while hold2
+rises, and for a few ns both inputs of turn1's clear conduct. B1 then skipped a window, the pump lost
+half a period of charge and VOUT fell 7 mV, enough to spoil the load bench's settled state (a copy
+of the load deck that saves the sequencer, 80 us, 5 ns steps). Two rewirings were tried on the same
+copy. Cleared with the other phase's pull-down in place of its hold, windows were lost in one period
+of three, because the drive that sets the latch rises before the pull-down falls. Set with the
+pull-up as well, which never overlaps the pull-down, windows were still lost in one period of two
+at tt, VIN 0.6 V, while the same deck at 1 ns steps or with gear integration lost none, and on the
+300 us ramp at slow_cold that latch did not clear within the half period, so the lock came back.
+The latch as described above, with 18 fF of cap_mim_m3_1 on each turn node, lost no window at tt
+(VIN 0.6 V) or fast_hot (0.5 V) in 80 us, and on the 300 us ramp at slow_cold it clears at 280 us
+and VOUT passes 1.2 V at 425 us as before.
+
 **Limp at the lowest rail.** With the turn latches, the same run shows a second slow state from
 about 280 to 295 us (VIN 0.42 to 0.44 V, rail 0.55 to 0.60 V): phase 2's release takes longer than
 the half period, so it falls just after the clock has turned, and phase 1 misses its turn. Nothing
