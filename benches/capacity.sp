@@ -65,8 +65,9 @@ vgate_pull gate 0 0
 .control
 set num_threads=1
 save i(vhold_meter) i(vpump_meter) i(vota_meter) i(vdivider_meter) v(vin_pin)
-* reltol 1e-3 and 5 ns steps for cpu time, within 0.03% of reltol 1e-4 and 2 ns steps
-option reltol=1e-3
+* reltol 1e-3 and 5 ns steps for cpu time, within 0.03% of reltol 1e-4 and 2 ns steps; trtol 3
+* and KLU as in the other whole-circuit benches (note "Turn latches flipped by the time step")
+option reltol=1e-3 trtol=3 klu
 tran 5n 32u
 
 let circuit = -i(vhold_meter)

@@ -15,8 +15,10 @@ set num_threads=1
 save v(vout) v(xdut.fb) v(vref_pin) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
 * the loop's own nodes, for the notes; the measurement does not read them
 save v(xdut.gate) v(xdut.nw4) v(xdut.xclkgen.rail)
-* reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns
-option reltol=1e-3 nodedamping=1
+* reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns. trtol 3: at the default 7
+* a 4 ns step flipped a turn latch of the clock generator while its inputs were at rest (note
+* "Turn latches flipped by the time step"); KLU wins back part of the cost
+option reltol=1e-3 nodedamping=1 trtol=3 klu
 
 * no load until settled, from 40 us and at most until 75 us, then 1 uA until settled again, up to
 * 225 us after the step

@@ -12,8 +12,10 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(xdut.gate) v(xdut.nw4) v(xdut.xclkgen.rail)
-* reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns
-option reltol=1e-3 nodedamping=1
+* reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns. trtol 3: at the default 7
+* a 4 ns step flipped a turn latch of the clock generator while its inputs were at rest (note
+* "Turn latches flipped by the time step"); KLU wins back part of the cost
+option reltol=1e-3 nodedamping=1 trtol=3 klu
 
 let check_from = ramp_end + 100u
 let last = ramp_end + 300u

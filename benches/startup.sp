@@ -18,8 +18,10 @@ cload vout 0 20p
 
 .control
 set num_threads=1
-* reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns
-option reltol=1e-3 nodedamping=1
+* reltol 1e-3 for cpu time; 10 ns steps ran away at fast_hot, so 5 ns. trtol 3: at the default 7
+* a 4 ns step flipped a turn latch of the clock generator while its inputs were at rest (note
+* "Turn latches flipped by the time step"); KLU wins back part of the cost
+option reltol=1e-3 nodedamping=1 trtol=3 klu
 let check_from = 130u
 let last = 250u
 stop when time > $&check_from

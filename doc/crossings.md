@@ -72,7 +72,9 @@ The stretch case at VIN 0.40 V and 0.5 uA, which the function bench also runs, s
 | shadow: settling after the cell's return | 94 us | 156 us | 75 us |
 | shadow: overshoot | 2.6% | 3.2% | 2.8% |
 
-These come from one `make startup-cases` run on the cells of commit 2afa214; the cell voltages are the source's value at that time, 1 kOhm ahead of the pin. Every case starts, and none waits: in the shadow the output falls to zero while the cell is at 0.25 V, and the generator and the loop start again from whatever state the shadow left them in. On the slow ramp the pump starts only once the cell is at 0.43 V at slow_cold and at 0.45 V at fast_hot, where the leakage of the LVT logic at 70 C holds the start-up doubler's rail lowest. At fast_hot the output passes 1.14 V with the cell at 0.487 V, above the 0.45 V at which the CI corner's startup row steps it. The same ramp at ff, 70 C ending at VIN 0.45 V (ff_hot_low_vin) is in the table below.
+These come from one `make startup-cases` run on the cells of commit 2afa214; the cell voltages are the source's value at that time, 1 kOhm ahead of the pin. Every case starts, and none waits: in the shadow the output falls to zero while the cell is at 0.25 V, and the generator and the loop start again from whatever state the shadow left them in. On the slow ramp the pump starts only once the cell is at 0.43 V at slow_cold and at 0.45 V at fast_hot, where the leakage of the LVT logic at 70 C holds the start-up doubler's rail lowest. At fast_hot the output passes 1.14 V with the cell at 0.487 V, above the 0.45 V at which the CI corner's startup row steps it. The same ramp at ff, 70 C ending at VIN 0.45 V (ff_hot_low_vin, `signoff sim crossings/crossings.toml ramp_long --corner ff_hot_low_vin --at ramp=3m --at iload=1u`, cells of commit 736aa51) starts with no margin at all: the start-up doubler holds the rail at 0.39 to 0.46 V, below 1.1 VIN, until the cell is at 0.45 V, the output passes 0.1 V at 3.03 ms and 1.14 V at 3.25 ms, and it is still moving 8.75 mV between the last two groups of ten periods when the run ends at 3.3 ms. The leakage of the rail's LVT logic at 70 C is what holds the rail down, and the item stands in signoff/pending as startup_margin_hot.
+
+The turn latches got their 18 fF capacitors (commit ef0fd7f) after these cases, the fourth crossings run and the second poly-tc run were made, and none of them was run again with the capacitors.
 
 ## Poly temperature coefficient
 
