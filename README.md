@@ -44,81 +44,93 @@ The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives 
 
 ## Results
 
-The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of commit 48f60cd in 1525 s on 8 cores (the `.ci/run` of commit a300d09, which adds the model bench, took 1669 s and gave the same whole-circuit and block figures); figures that signoff does not print for a failed run (the loaded rows) are read from the same run's measurement logs. Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step and peak benches start from a written settled state and check that it has settled; the function and startup benches start from zero. The model rows come from the model bench at each corner in the `make efficiency-map` run of commit 4b1090c (build/map); the model itself and its rows are described in doc/model.md. The peak efficiency comes from `signoff sim signoff/wattkin.toml peak --corner tt` on the two points of the model's map in benches/peak_points.sp.
+The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of commit 2aabed0 (3599 s on 8 cores; its runs of ngspice and the model bench's decks add up to about 325 core-minutes). Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step, capacity and peak benches start from a written settled state and check that it has settled; the function, ramp and startup benches start from zero. The model rows come from the model bench of the same run; the model itself and its rows are described in doc/model.md. The peak efficiency is the peak bench of the same run on the point of the model's map in benches/peak_points.sp.
 
-Whole circuit (limits from the specification):
+Whole circuit (limits from the specification; a row with VIN levels lists 0.45, 0.5 and 0.6 V in that order):
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function, function_tt | power-up, 1 uA, 100 pF, corner VIN | 1.14 to 1.26 V | 1.198 V | 1.199 V | 1.198 V |
-| output_noload | VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.198 V | 1.199 V | 1.200 V |
-| output_load | VIN 0.45, 0.5, 0.6 V, 1 uA | 1.14 to 1.26 V | 1.198 V | 1.198 V | 1.198 V at 0.5 and 0.6 V, still recovering at 0.45 V |
-| efficiency | VIN 0.5 V, 1 uA | at least 18% | 22.9% | 20.8% | 21.5% |
-| load_regulation | 0 to 1 uA | at most 30 mV/uA | 0.11 to 0.42 | 0.38 to 0.80 | 1.26 and 1.53, none at 0.45 V |
-| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.3 mV | 8.6 mV | 7.6 mV |
-| noload_power | VIN 0.5 V | at most 15 uW | 5.27 uW | (5.81 uW) | (5.59 uW) |
-| loadstep_settle | 0 to 1 uA | at most 100 us | 0 to 35 us | 0 to 22 us | 10 and 31 us, none at 0.45 V |
-| loadstep_overshoots | 0 to 1 uA | at most 2 | 0 | 0 | 0, none at 0.45 V |
-| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 97 us | 99 us | 91 us |
-| startup_overshoot | same | at most 10% | 0.001% | 1.3% | 0.0007% |
-| device_voltage | same | at most 1.98 V | 1.52 V | 1.51 V | 1.48 V |
-| device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.65 V |
-| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 1.6 to 1.8% | 2.1 to 2.4% | 1.2 to 1.8% |
-| model_agreement (model bench) | VIN 0.5 V, 1 uA | at most 15 mV | 1.72 mV | 1.36 mV | 1.15 mV |
-| budget_loop_gain (model) | VIN 0.45 to 0.6 V, 0 to 1 uA | at most 1.0% | 0.157% | 0.104% | 0.426% |
-| stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | 1.199 V | 0.00004 V | 0.0009 V |
-| stretch_peak_efficiency | the map's best tt point | 40% (stretch) | 34.1% at VIN 0.49 V, 1.4 uA | | |
+| function, function_tt | power-up, 1 uA, 100 pF, corner VIN | 1.14 to 1.26 V | 1.1991 V | 1.1993 V | 1.1993 V |
+| output_noload | VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.1980, 1.1981, 1.1981 V | 1.1987, 1.1989, 1.1988 V | 1.2002, 1.2003, 1.2005 V |
+| output_load | VIN 0.45, 0.5, 0.6 V, 1 uA | 1.14 to 1.26 V | 1.1981, 1.1977, 1.1978 V | 1.1976, 1.1977, 1.1976 V | 1.1992, 1.1987, 1.1983 V |
+| efficiency | VIN 0.5 V, 1 uA | at least 18% | 22.6% | 20.5% | 21.2% |
+| load_regulation | 0 to 1 uA | at most 30 mV/uA | 0.11, 0.42, 0.24 | 1.03, 1.21, 1.21 | 0.99, 1.63, 2.16 |
+| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.2 mV | 8.6 mV | 7.5 mV |
+| noload_power | VIN 0.5 V | at most 15 uW | 5.35 uW | | |
+| loadstep_settle | 0 to 1 uA | at most 100 us | 32, 15, 0 us | 21, 0, 0 us | 67, 30, 0 us |
+| loadstep_overshoots | 0 to 1 uA | at most 2 | 0, 0, 0 | 0, 0, 0 | 1, 0, 0 |
+| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 91 us | 102 us | 92 us |
+| startup_overshoot | same | at most 10% | 0.008% | 1.08% | 0.010% |
+| device_voltage | same | at most 1.98 V | 1.518 V | 1.508 V | 1.471 V |
+| device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.640 V |
+| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 0.65 to 0.75% | 1.09 to 1.19% | 0.69 to 1.12% |
+| model_agreement (model bench) | VIN 0.5 V, 1 uA | at most 15 mV | 1.65 mV | 1.25 mV | 0.86 mV |
+| budget_loop_gain (model) | VIN 0.45 to 0.6 V, 0 to 1 uA | at most 1.0% | 0.137% | 0.096% | 0.310% |
+| stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | 1.1988 V | 0.00001 V | 0.0003 V |
+| stretch_peak_efficiency | the map's best tt point | 40% (stretch) | 33.6% at VIN 0.49 V, 1.4 uA | | |
 
-Mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V:
+Start-up on ramps of the cell, rows of the project (1 uA, 100 pF):
+
+| Row | Condition | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| ramp_output | cell 0 to VIN in 300 us | 1.14 to 1.26 V | 1.1991 V | 1.1993 V | 1.1993 V |
+| ramp_settle | within 2% after the end of the 300 us ramp | at most 250 us | 76 us | 159 us | 53 us |
+| ramp_fast_settle | within 2% after the end of the function bench's 10 us ramp | at most 250 us | 127 us | 179 us | 103 us |
+
+Mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V (lowest and highest sample; for the budgets the lowest mean less 3 sigma and the highest mean plus 3 sigma):
 
 | Row | Limit | Figure |
 |---|---|---|
-| output_noload_mismatch | 1.14 to 1.26 V | 1.193 to 1.205 V |
-| output_load_mismatch | 1.14 to 1.26 V | 1.192 to 1.205 V |
-| budget_divider | within 0.75%, 3 sigma | -0.28 to +0.21% |
-| budget_offset | within 2.0%, 3 sigma | -0.77 to +1.06% |
-| budget_load_regulation | at most 0.83%, 3 sigma | 0.12% |
-| budget_ripple | at most 0.42%, 3 sigma | 0.35% (VIN 0.6 V) |
+| output_noload_mismatch | 1.14 to 1.26 V | 1.1944 to 1.2024 V |
+| output_load_mismatch | 1.14 to 1.26 V | 1.1926 to 1.2026 V |
+| budget_divider | within 0.75%, 3 sigma | -0.40 to +0.51% |
+| budget_offset | within 2.0%, 3 sigma | -0.49 to +0.83% |
+| budget_load_regulation | at most 0.83%, 3 sigma | -0.11 to +0.28% |
+| budget_ripple | at most 0.42%, 3 sigma | 0.16 to 0.34% |
 
-Blocks (the pump extracted, the others schematic):
+Blocks (the pump extracted, the others schematic; circuit_capacity is the whole circuit's capacity bench):
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | pump_open (VIN 0.45 V, 1.2 uA, sink off) | at least 1.30 V | 1.421 V | 1.472 V | 1.313 V |
 | pump_capacity (VIN 0.5 V, 1.2 V) | at most 2.1 uA | 1.881 uA | 2.094 uA | 1.661 uA |
+| circuit_capacity (VIN 0.45, 0.5 V, sink off, regulator running) | at least 1.13 uA | 1.312, 1.666 uA | 1.444, 1.884 uA | 1.110 uA, not met; 1.422 uA |
 | pump_backward | at most 0.05 uA | 0.0002 uA | 0.00004 uA | 0.007 uA |
 | pump_rest_level | at least 0.1 V | 0.194 V | 0.181 V | 0.195 V |
 | pump_nmos_off | at most 0.05 V | 0.023 V | 0.041 V | 0.009 V |
 | pump_pmos_off | at least 0.1 V | 0.157 V | 0.142 V | 0.163 V |
 | well_multiplication (0.5 uA) | at least 1.5 | 2.77 | 2.79 | 2.69 |
 | well_multiplication_high (1.5 uA) | at least 1.5 | 2.88 | 2.74 | 2.87 |
-| loss_line (VIN 0.5 V) | at most 0.85 uW | 0.76 uW | | |
-| clkgen_boost_swing | at least 1.8 VIN | 1.89 | 1.87 | 1.82 |
-| clkgen_boost_margin | at least 5 ns | 16.6 ns | 26.2 ns | 7.1 ns |
-| clkgen_dead_time | at least 5 ns | 16.1 ns | 42.2 ns | 9.3 ns |
-| clkgen_device_voltage | at most 1.98 V | 0.99 V | 0.93 V | 1.16 V |
-| clkgen_power (VIN 0.5 V) | at most 0.5 uW | 0.671 uW, not met | | |
-| ota_gain | at least 50 dB | 53.6 dB | 54.1 dB | 52.1 dB |
-| ota_supply | at most 100 nA | 93.5 nA | 91.1 nA | 95.8 nA |
-| ota_tail_headroom (VOUT 1.14 V) | at least 0.1 V | 0.236 V | 0.131 V | 0.364 V |
+| loss_line (VIN 0.5 V) | at most 0.85 uW | 0.815 uW | | |
+| clkgen_boost_swing | at least 1.8 VIN | 1.888 | 1.870 | 1.813 |
+| clkgen_boost_margin | at least 5 ns | 21.12 ns | 29.96 ns | 10.84 ns |
+| clkgen_dead_time | at least 5 ns | 16.63 ns | 42.74 ns | 9.71 ns |
+| clkgen_device_voltage | at most 1.98 V | 0.983 V | 0.933 V | 1.164 V |
+| clkgen_power (VIN 0.5 V) | at most 0.5 uW | 0.736 uW, not met | | |
+| ota_gain | at least 50 dB | 53.6 dB | 54.1 dB | 52.0 dB |
+| ota_supply | at most 100 nA | 44.9 nA | 44.1 nA | 44.9 nA |
+| ota_tail_headroom (VOUT 1.14 V) | at least 0.1 V | 0.238 V | 0.132 V | 0.369 V |
 | sink_strength (gate 0.8 V) | at least 2.7 uA | 29.8 uA | 26.4 uA | 32.7 uA |
 | trim_code4 | within 0.1% | 0.016% | 0.015% | 0.016% |
-| trim steps | 0.8 to 1.2% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% |
+| trim steps | 0.8 to 1.2% | 0.94 to 1.07% | 0.95 to 1.07% | 0.94 to 1.07% |
 
-In the `signoff run signoff/wk_pump.toml` of `.ci/run`, the drawn pump core has zero DRC errors and matches LVS (66 devices and 13 ports). Its row pump_headroom gives 1.305 to 1.421 V against 1.26 V at its three corners on the extracted netlist with the schematic PNP; signoff does not count that as an extracted figure while the PNP has no layout, which it never will, so the row stands on signoff/pending with a reason that starts with "tool:". doc/wk_pump_layout.png shows the core.
+In the `signoff run signoff/wk_pump.toml` of the same `.ci/run`, which ends SIGNOFF PASS, the drawn pump core has no DRC violation, matches LVS in 66 devices and 13 ports, carries 932.9 fF of extracted wiring and covers 23747 um2, and its planted fault sink_drain_off_nw4 is caught by LVS. Its row pump_headroom gives 1.421, 1.305 and 1.313 V against 1.26 V at tt, slow_cold_cap_low and fast_hot_cap_low on the extracted netlist, with the schematic PNP included by the pump bench beside it, outside LVS. doc/wk_pump_layout.png shows the core.
 
-The crossings of process, passives, supply and temperature are in doc/crossings.md.
+The crossings of process, passives, supply and temperature are in doc/crossings.md; they were run before the turn latches got their 18 fF and before the whole-circuit benches ran at trtol 3, and not since.
 
 ## Status
 
-Every locked row is met at tt, slow_cold and fast_hot except the loaded rows at fast_hot, VIN 0.45 V, and the mismatch run meets its rows and budgets. Open, each with its figure in `signoff/pending`:
+Every locked row of the specification is met at tt, slow_cold and fast_hot, including the four loaded rows at fast_hot, VIN 0.45 V, and the mismatch run meets its rows and budgets. Open, each with its figure in `signoff/pending`:
 
-- At fast_hot, VIN 0.45 V, the loaded output recovers from the load step with the pump's own time constant, because the pump's capacity there is about 1.34 uA against the 1.21 uA drawn, so the loaded rows have no settled figure. Nine variants are recorded; the one that settles halves the divider's current and brings back a slow startup tail at slow_cold.
-- clkgen_power is 0.671 uW against the project's 0.5 uW since the clock generator bench carries the drawn pump's boost capacitors; the loss line, which holds the same charge, is met.
-- The regulator takes 0.214 uA from VOUT at fast_hot against the 0.20 uA budgeted.
-- At the crossings pump_capacity misses by 0.2% (ff, cap high, 70 C); every other block row is met there and the six function crossings regulate.
+- circuit_capacity at fast_hot, VIN 0.45 V: the whole circuit leaves 1.110 uA for a load against the 1.13 uA that the 1 uA load and the loop's 0.13 uA of shunt need, since the pump's own phase charge and the clock generator's current pass through the cell's 1 kOhm (note "Pump capacity in the whole circuit"). Three attempts are recorded (doc/notes/attempts/) and listed as the row's out_of_reach; the loaded rows there are met with the 0.11 uA of shunt left.
+- clkgen_power is 0.736 uW against the project's 0.5 uW since the clock generator bench carries the drawn pump's boost capacitors; the loss line, which holds the same charge, is met at 0.815 uW.
+- At the crossings, run before the latest changes, pump_capacity misses by 0.2% (ff, cap high, 70 C) and clkgen_boost_swing by 0.1% (ff, 70 C, VIN 0.45 V).
+- On a 3 ms ramp of the cell at ff, 70 C, to VIN 0.45 V, the pump starts only as the cell reaches 0.45 V and is still moving at the end of the run (startup_margin_hot, `make startup-cases`).
+- The clock generator bench does not reproduce the pump's load on the rail during start-up (clkgen_bench_load); the function, startup and ramp benches cover it.
+- The goals beyond the specification, VIN 0.40 V and 40% peak efficiency, are missed.
+- CI time: the `.ci/run` of commit 2aabed0 took 3599 s on 8 cores against the 30 minute aim, 2322 s of it in the wattkin spec runs and 1214 s in its faults, and its simulation runs add up to about 325 core-minutes against the 200 that would keep a 2-core machine within its 120 minutes (ci_time). The load bench takes 125 of them, the reference step 63 and the ramp fault's three 300 us ramps 33; trtol 3, which the turn latches need, costs about 30% with KLU.
 
-Six faults are planted, each a patch that signoff applies to a copy: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails); both B windows opened without their turn in the clock generator (ramp_output fails at slow_cold, where the output stays at zero); one flying capacitor drawn at half its area in the pump's layout (pump_output_resistance, a model row, fails at fast_hot); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
+Six faults are planted, each a patch that signoff applies to a copy, and each was caught in the same run: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails, -1.04%); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails, -2.67 to -5.85 ns); both B windows opened without their turn in the clock generator (ramp_output fails at slow_cold, where the output stays at 0.06 mV); one flying capacitor drawn at half its area in the pump's layout (pump_output_resistance, a model row, fails at fast_hot, 0.871 MOhm); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
 
 ## Use
 

@@ -48,7 +48,7 @@ The string stays at 12 MOhm for that reason. A string twice as long halves the r
 
 ## Measured
 
-The figures below come from the `.ci/run` of commit 48f60cd on a clean clone, from its `signoff run signoff/wattkin.toml`. The trim bench runs the schematic of the divider alone, once for each code with VOUT held at 1.2 V, at the corner of each column. The divider share of the error budget comes from the load bench (extracted pump with schematic blocks) over the mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V, as the mean and 3 sigma of FB against a third of VOUT.
+The figures below come from the `.ci/run` of commit 2aabed0 on a clean clone, from its `signoff run signoff/wattkin.toml`. The trim bench runs the schematic of the divider alone, once for each code with VOUT held at 1.2 V, at the corner of each column. The divider share of the error budget comes from the load bench (extracted pump with schematic blocks) over the mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V, as the mean and 3 sigma of FB against a third of VOUT.
 
 | Row or figure | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -61,10 +61,10 @@ The figures below come from the `.ci/run` of commit 48f60cd on a clean clone, fr
 
 | Row | Bench | Limit | Mismatch run, tt |
 |---|---|---|---|
-| budget_divider | load | within 0.75%, 3 sigma | -0.28 to +0.21% |
+| budget_divider | load | within 0.75%, 3 sigma | -0.40 to +0.51% |
 
 The planted fault swapped_trim_segments exchanges the T1 and T0 segments. In the same run signoff caught it through trim_step_min, which fell to -1.04%.
 
 ## Not met
 
-The regulator takes 0.214 uA from VOUT at fast_hot against the 0.2 uA budgeted, of which the divider draws 117.7 nA at the low resistor corner (signoff/pending, regulator_current). A string twice as long meets the budget but brings back the slow startup tail at slow_cold, so the string stays at 12 MOhm.
+Every row of the divider is met. Its 117.7 nA at the low resistor corner and the OTA's 44.9 nA make 0.162 uA from VOUT at fast_hot (capacity bench of the same run), within the 0.2 uA budgeted, since the OTA's bias is drawn from VIN.

@@ -64,34 +64,34 @@ The release sense is a third branch of the tail with its gate on VREF. Its curre
 
 ## Measured
 
-The figures below come from the `.ci/run` of commit 48f60cd on a clean clone, from its `signoff run signoff/wattkin.toml`. The ota bench runs the schematic of the OTA with the schematic divider and a copy of the sink, at the corner of each column. An ideal servo sets the reference for 1 uA in the sink copy for the operating points, the gain comes from a short DC sweep around that point, and a transient from zero ramps VIN and VOUT through the hold and its release. The offset share of the error budget comes from the load bench (extracted pump with schematic blocks) over the mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V, as the mean and 3 sigma of the difference between VREF and FB, referred to the output.
+The figures below come from the `.ci/run` of commit 2aabed0 on a clean clone, from its `signoff run signoff/wattkin.toml`. The ota bench runs the schematic of the OTA with the schematic divider and a copy of the sink, at the corner of each column. An ideal servo sets the reference for 1 uA in the sink copy for the operating points, the gain comes from a short DC sweep around that point, and a transient from zero ramps VIN and VOUT through the hold and its release. The offset share of the error budget comes from the load bench (extracted pump with schematic blocks) over the mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V, as the mean and 3 sigma of the difference between VREF and FB, referred to the output.
 
 | Row or figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ota_gain, OUT at the sink's gate for 1 uA | at least 50 dB | 53.6 dB | 54.1 dB | 52.1 dB |
-| ota_supply, released, from VOUT | at most 100 nA | 93.5 nA | 91.1 nA | 95.8 nA |
-| ota_tail_headroom, VOUT 1.14 V | at least 0.1 V | 0.236 V | 0.131 V | 0.364 V |
-| tail current at VOUT 1.14 V | | 41.8 nA | 39.9 nA | 43.3 nA |
-| GATE for 1 uA in the sink copy | | 0.487 V | 0.524 V | 0.440 V |
-| pair VSD at that point | | 0.442 V | 0.510 V | 0.360 V |
+| ota_gain, OUT at the sink's gate for 1 uA | at least 50 dB | 53.6 dB | 54.1 dB | 52.0 dB |
+| ota_supply, released, from VOUT | at most 100 nA | 44.9 nA | 44.1 nA | 44.9 nA |
+| ota_tail_headroom, VOUT 1.14 V | at least 0.1 V | 0.238 V | 0.132 V | 0.369 V |
+| tail current at VOUT 1.14 V | | 39.8 nA | 38.7 nA | 39.8 nA |
+| GATE for 1 uA in the sink copy | | 0.487 V | 0.524 V | 0.439 V |
+| pair VSD at that point | | 0.439 V | 0.508 V | 0.355 V |
 | sink current while held, VOUT resting at 0.7 V | | 6.0 nA | 1.5 nA | 15.2 nA |
-| sink current while held, VOUT passing 0.7 V at 100 mV/us | | 16.6 nA | 8.5 nA | 24.5 nA |
-| VOUT at the release, 3 mV/us ramp | | 1.069 V | 1.098 V | 1.060 V |
-| VOUT at the release, 100 mV/us ramp | | 1.032 V | 1.151 V | 0.927 V |
-| GATE at the release, and its lowest value up to the target | | 0.280 V, 0.242 V | 0.289 V, 0.276 V | 0.248 V, 0.186 V |
-| largest HOLD after the release | | 0.2 mV | 0.2 mV | 0.5 mV |
+| sink current while held, VOUT passing 0.7 V at 100 mV/us | | 16.5 nA | 8.1 nA | 24.5 nA |
+| VOUT at the release, 3 mV/us ramp | | 1.071 V | 1.099 V | 1.065 V |
+| VOUT at the release, 100 mV/us ramp | | 1.032 V | 1.152 V | 0.924 V |
+| GATE at the release, and its lowest value up to the target | | 0.280 V, 0.246 V | 0.289 V, 0.277 V | 0.248 V, 0.195 V |
+| largest HOLD after the release | | 0.2 mV | 0.2 mV | 0.6 mV |
 | HOLD after VOUT falls to zero | | 0.500 V | 0.450 V | 0.600 V |
-| GATE slew with VOUT 3% high | | 5.9 mV/us | 6.3 mV/us | 4.6 mV/us |
+| GATE slew with VOUT 3% high | | 5.6 mV/us | 6.0 mV/us | 4.2 mV/us |
 
 | Row | Bench | Limit | Mismatch run, tt |
 |---|---|---|---|
-| budget_offset | load | within 2.0%, 3 sigma | -0.77 to +1.06% |
+| budget_offset | load | within 2.0%, 3 sigma | -0.49 to +0.83% |
 
-After the release GATE falls by 13 to 62 mV before the output reaches its target, and the hold re-arms to VIN once VOUT falls to zero. budget_loop_gain, the finite-gain share, comes from the behavioural model with this OTA's gain: 0.157%, 0.104% and 0.426% at tt, slow_cold and fast_hot against 1.0% (model bench in the `make efficiency-map` run of commit 4b1090c, document "Behavioural model").
+After the release GATE falls by 12 to 53 mV before the output reaches its target, and the hold re-arms to VIN once VOUT falls to zero. budget_loop_gain, the finite-gain share, comes from the behavioural model with this OTA's gain: 0.137%, 0.096% and 0.310% at tt, slow_cold and fast_hot against 1.0% (model bench of the same run, datasheet "Wattkin regulated charge pump", section "Behavioural model").
 
 ## Not met
 
-- The regulator takes 0.214 uA from VOUT at fast_hot, 95.8 nA of it in the OTA and 117.7 nA in the divider, against the 0.2 uA budgeted (signoff/pending, regulator_current). The OTA has no static branch left after the release.
-- At fast_hot, VIN 0.45 V, the output recovers from the 0 to 1 uA load step with the pump's own time constant and is still moving at the end of the load bench (signoff/pending, output_load). Of nine variants of the OTA, the divider and the Miller capacitor, the one that settles halves the divider's current, and it gives the slow_cold power-up a slow tail past the specification's 150 us (note "Slow recovery from the load step at fast_hot, VIN 0.45 V"). A pair with less gate capacitance and a release sense sized to match it is the remaining lever on the OTA's side.
+Every row of the OTA is met. With nine tenths of the bias drawn from VIN the regulator takes 0.145, 0.131 and 0.162 uA from VOUT at tt, slow_cold and fast_hot (capacity bench of the same run), within the 0.2 uA budgeted, and the loaded rows at fast_hot, VIN 0.45 V are met.
+
 - The mirror is smaller than the design review asked for (see Sizes). The offset budget is met.
 - The keeper mirror of 1/4 um devices sets most of the release threshold's mismatch, about 12% of the keeper current.
