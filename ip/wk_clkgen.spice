@@ -105,14 +105,17 @@ xpturn1_0 turn1_a turn1_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 a
 xpturn1_1 turn1 request_bar turn1_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpturn1_2 turn1 hold2 turn1_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnturn1_0 turn1 turn1_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnturn1_1 turn1 request_bar turn1_b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnturn1_2 turn1_b hold2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* the clear carries the 18 fF down within the half period at the start-up doubler's lowest rail,
+* 0.53 V at ss, 0 C; at 0.42 um it took over 400 ns there and the sequencer locked on slow cell ramps
+xnturn1_1 turn1 request_bar turn1_b VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xnturn1_2 turn1_b hold2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xpturn_bar1_0 turn1_c turn1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpturn_bar1_1 turn1_bar drive2 turn1_c rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnturn_bar1_0 turn1_bar turn1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnturn_bar1_1 turn1_bar drive2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * 18 fF holds the turn through the edges of its inputs. With only gates on it, the few ns in which
 * the clear's inputs cross as the clock turns flipped it in one period of twenty at fast_hot
+* (trtol 7), and a load run at tt, VIN 0.6 V lost a turn in passing even at trtol 3
 xcturn1 turn1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * B1 window, opened once P1 is up
@@ -220,14 +223,17 @@ xpturn2_0 turn2_a turn2_bar rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 a
 xpturn2_1 turn2 request turn2_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpturn2_2 turn2 hold1 turn2_a rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnturn2_0 turn2 turn2_bar VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnturn2_1 turn2 request turn2_b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnturn2_2 turn2_b hold1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* the clear carries the 18 fF down within the half period at the start-up doubler's lowest rail,
+* 0.53 V at ss, 0 C; at 0.42 um it took over 400 ns there and the sequencer locked on slow cell ramps
+xnturn2_1 turn2 request turn2_b VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xnturn2_2 turn2_b hold1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xpturn_bar2_0 turn2_c turn2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpturn_bar2_1 turn2_bar drive1 turn2_c rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnturn_bar2_0 turn2_bar turn2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnturn_bar2_1 turn2_bar drive1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * 18 fF holds the turn through the edges of its inputs. With only gates on it, the few ns in which
 * the clear's inputs cross as the clock turns flipped it in one period of twenty at fast_hot
+* (trtol 7), and a load run at tt, VIN 0.6 V lost a turn in passing even at trtol 3
 xcturn2 turn2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * B2 window, opened once P2 is up

@@ -21,11 +21,11 @@ The CI corners pair the transistor corner with the usual sense of the passives a
 | pump_pmos_off | at least 0.1 V | 0.187 V | 0.132 V | 0.163 V | 0.142 V |
 | well_multiplication (0.5 uA) | at least 1.5 | 3.22 | 2.27 | 2.63 | 2.92 |
 | well_multiplication_high (1.5 uA) | at least 1.5 | 2.96 | 2.46 | 2.79 | 2.97 |
-| clkgen_boost_swing | at least 1.8 VIN | 1.852 | 1.834 | **1.798** | 1.909 |
-| clkgen_boost_margin | at least 5 ns | 15.56 ns | 20.51 ns | 15.11 ns | 7.36 ns |
-| clkgen_dead_time | at least 5 ns | 40.10 ns | 16.01 ns | 14.96 ns | 16.99 ns |
+| clkgen_boost_swing | at least 1.8 VIN | 1.844 | 1.830 | **1.793** | 1.905 |
+| clkgen_boost_margin | at least 5 ns | 22.7 ns | 20.7 ns | 15.1 ns | 8.0 ns |
+| clkgen_dead_time | at least 5 ns | 40.91 ns | 16.04 ns | 15.03 ns | 17.02 ns |
 | clkgen_device_voltage | at most 1.98 V | 0.92 V | 0.97 V | 0.88 V | 1.20 V |
-| clock generator start | | 32.4 us | 13.1 us | 18.1 us | 12.3 us |
+| clock generator start | | 31.6 us | 13.1 us | 18.2 us | 13.3 us |
 | ota_gain | at least 50 dB | 54.1 dB | 52.0 dB | 52.0 dB | 54.1 dB |
 | ota_supply | at most 100 nA | 44.0 nA | 44.8 nA | 44.7 nA | 44.7 nA |
 | ota_tail_headroom | at least 0.1 V | 0.132 V | 0.369 V | 0.369 V | 0.132 V |
@@ -35,11 +35,11 @@ The CI corners pair the transistor corner with the usual sense of the passives a
 | trim steps | 0.8 to 1.2% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% |
 | divider current | | 117.7 nA | 87.0 nA | 117.7 nA | 87.0 nA |
 
-Every row above comes from the fourth `make crossings` run (two jobs, on the tree of commit 2afa214), with the turn latches in the clock generator and the OTA's bias drawn from VIN. The pump, devices and trim figures did not move from the third run, since their cells did not change.
+Every row above comes from the fifth `make crossings` run (three jobs, on the tree of commit cebeb8d, whose cells are those of commit 2aabed0: the turn latches with their 18 fF, the OTA's bias drawn from VIN, the benches at trtol 3). The pump, devices, OTA and trim figures are those of the fourth run to the last digit shown, since their cells and benches did not change; the clock generator's rows moved by up to 0.8 ns, and the B margin at ss_caplow_cold and ss_cold_high_vin grew (15.56 to 22.7 ns and 7.36 to 8.0 ns).
 
-pump_capacity misses by 0.2% at ff_caphigh_hot. The flying capacitance was sized into a window between this row and pump_open at fast_hot with cap low, which holds with 1% to spare, so the miss is listed in signoff/pending rather than mended by a smaller capacitor. clkgen_boost_swing misses by 0.1% at ff_hot_low_vin, where it gave 1.805 before the turn latches. Longer turn latch PMOS (l 1 um in place of 0.5 um, against their leakage at 70 C) gave the same 1.798 in a probe run of the clock generator bench at that crossing, so the swing is lost to the latches' load on the sequencer's timing rather than to leakage, and the miss is listed.
+pump_capacity misses by 0.2% at ff_caphigh_hot. The flying capacitance was sized into a window between this row and pump_open at fast_hot with cap low, which holds with 1% to spare, so the miss is listed in signoff/pending rather than mended by a smaller capacitor. clkgen_boost_swing misses by 0.4% at ff_hot_low_vin, where it gave 1.805 before the turn latches and 1.798 before their 18 fF. Longer turn latch PMOS (l 1 um in place of 0.5 um, against their leakage at 70 C) gave the same 1.798 in a probe run of the clock generator bench at that crossing, so the swing is lost to the latches' load on the sequencer's timing rather than to leakage, and the miss is listed.
 
-The clock generator's power and the loss line are budgeted at tt and VIN 0.5 V only. At the crossings they come to 0.57 to 1.67 uW (clock generator, with the bench's stand-in of the drawn pump) and 0.63 to 1.75 uW (loss line), and they are not judged there.
+The clock generator's power and the loss line are budgeted at tt and VIN 0.5 V only. At the crossings they come to 0.59 to 1.70 uW (clock generator, with the bench's stand-in of the drawn pump) and 0.65 to 1.79 uW (loss line), and they are not judged there.
 
 ## Function bench at 0 and 70 C
 
@@ -47,13 +47,13 @@ Power-up from VIN alone into 100 pF at 1 uA, at the corner's VIN (tt 0.5 V, ss 0
 
 | Process | 0 C | 70 C |
 |---|---|---|
-| tt | 1.199 V, settled in 121 us, overshoot 2.1% (tt_cold) | 1.200 V, settled in 137 us, overshoot 3.0% (tt_hot) |
-| ss | 1.199 V, settled in 177 us, overshoot 3.2% (slow_cold) | 1.199 V, settled in 163 us, overshoot 3.1% (ss_hot) |
-| ff | 1.199 V, settled in 94 us, overshoot 2.2% (ff_cold) | 1.199 V, settled in 103 us, overshoot 2.4% (fast_hot) |
+| tt | 1.199 V, settled in 121 us, overshoot 2.1% (tt_cold) | 1.200 V, settled in 138 us, overshoot 3.0% (tt_hot) |
+| ss | 1.199 V, settled in 179 us, overshoot 3.1% (slow_cold) | 1.199 V, settled in 164 us, overshoot 3.1% (ss_hot) |
+| ff | 1.199 V, settled in 78 us, overshoot 1.9% (ff_cold) | 1.199 V, settled in 103 us, overshoot 2.8% (fast_hot) |
 
-These come from the fourth `make crossings` run. Every case starts and regulates, the typical process cold and the F1 case of the review (tt, 0 C, VIN 0.5 V, 1 uA) included, with no run past 1.26 V.
+These come from the fifth `make crossings` run. Every case starts and regulates, the typical process cold and the F1 case of the review (tt, 0 C, VIN 0.5 V, 1 uA) included, with no run past 1.26 V.
 
-The stretch case at VIN 0.40 V and 0.5 uA, which the function bench also runs, starts at tt_cold, tt_hot, ss_hot and ff_cold but is still moving at the end of the run (5.5 to 9.1 mV between the last two groups of 10 periods), and does not start at slow_cold and fast_hot (below 0.001 V).
+The stretch case at VIN 0.40 V, which the function bench also runs, here at 1 uA since `--at iload=1u` applies to it too (CI's stretch row has 0.5 uA), starts at tt_cold, tt_hot, ss_hot and ff_cold but is still moving at the end of the run (5.6 to 11.0 mV between the last two groups of 10 periods), and does not start at slow_cold and fast_hot (below 0.001 V).
 
 ## Start-up cases
 

@@ -49,3 +49,35 @@ its independent decks side by side (one thread each) and the peak bench takes th
 best point. The `.ci/run` of commit a300d09 on a clean clone took 1669 s on 8 cores (1438 s of
 spec runs, 189 s of faults).
 
+
+**Tolerances probed again at trtol 3.** After commit 2aabed0 the load bench's deck at tt, VIN
+0.5 V was cut to its first 40 us and run alone with each change below (one thread, `rusage all`,
+six runs at once on 8 cores). The whole-circuit benches need about 320 time points a simulated
+microsecond, of which half are the clock generator's edges and half the 5 ns maximum step between
+them, at 4.4 Newton iterations a point and 0.85 ms an iteration, almost all in the device models.
+
+| change against the bench (reltol 1e-3, nodedamping, trtol 3, KLU, 5 ns) | cpu | time points | rejected |
+|---|---|---|---|
+| none | 58.2 s | 15792 | 3074 |
+| trtol 7 | 42.3 s | 11008 | 1072 |
+| trtol 5 | 53.1 s | 12782 | 1938 |
+| trtol 4 | 57.6 s | 13757 | 2355 |
+| reltol 2e-3 | 38.3 s | 11515 | 1291 |
+| gear integration at trtol 7 | 61.7 s | 16294 | 3148 |
+| sparse solver in place of KLU | 73.5 s | 15769 | 3070 |
+| without nodedamping | 67.6 s | 15820 | 3095 |
+| abstol 1e-11 | 52.8 s | 15820 | 3095 |
+| vntol 1e-5 | 60.0 s | 15689 | 3002 |
+| abstol 1e-11 and vntol 1e-5 | 57.3 s | 15813 | 3071 |
+| maximum step 10 ns | 48.8 s | 13137 | 3321 |
+| maximum step 20 ns | 42.1 s | 11667 | 3284 |
+
+Only looser tolerances pay: trtol above 3 and reltol above 1e-3 are what let the turn latches
+flip (note "Turn latches flipped by the time step"), and the 10 ns step, run in whole on copies of
+eight run folders of `signoff sim` (load, reference step, function and ramp at tt, slow_cold and
+fast_hot), stopped the 300 us ramp at slow_cold with "Timestep too small" at 416 us on
+clamp_gate1 of the clock generator, as the clamps did before. The run lengths are what the
+settling checks need: the load step's tail at tt has a time constant of about 30 us, so the three
+groups of ten periods agree within 0.5 mV about 110 us after the step, and at fast_hot, VIN
+0.45 V, with 0.11 uA of shunt left, the loop rings slowly and runs to the bench's end at 225 us
+after the step. So the benches stay as they are and the CI time stays on signoff/pending (ci_time).
