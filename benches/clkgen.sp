@@ -120,12 +120,14 @@ rgate_b2nd gate_b2nd 0 100meg
 .control
 set num_threads=1
 
-* every node starts at 0 V with the cell
-tran 1n 40.5u 0 1n uic
+* every node starts at 0 V with the cell. At slow_cold the bench's generator, which lacks the
+* pump's kick transfer load, starts at about 41 us since the turn latches' clear is 3 um wide
+* (33.5 us before), so the bench runs 60 us
+tran 1n 60.5u 0 1n uic
 
-* the last whole period, 39 to 40 us
-let t0 = 39u
-let t1 = 40u
+* the last whole period, 59 to 60 us
+let t0 = 59u
+let t1 = 60u
 meas tran vin_avg avg v(vin) from=$&t0 to=$&t1 > /dev/null
 let half = vin_avg / 2
 let low = vin_avg * 0.1

@@ -31,7 +31,7 @@ Every state below ends by a path that works at the start-up doubler's lowest rai
 | window open | turn2 set and the phase sensed high | closes when want2 falls or turn2 is cleared, and never opens if the phase does not rise |
 | held, want2 low | B2 low | B2 falls through the window, the late branch and the drivers, a fixed chain. If B2 rose so late that it is still high when the clock asks for phase 2 again, turn2 has been cleared in between (phase 1 was idle), so no B2 window opens in that half period and the hold is released by want2 alone at the next request |
 | released, hold2 high | the kick back at the rail (kick_high2), then the final NMOS on | a fixed chain of gates |
-| turn2 | set by drive1, cleared by request and hold1 | the clock's edges |
+| turn2 | set by drive1, cleared by request and hold1 | the clock's edges; the clear's 3 um NMOS bring the turn node down within the half period at the lowest rail, where at 0.42 um the turn stayed set and the sequencer locked on a 1 ms ramp at slow_cold |
 
 The clock reaches the rail domain through the level shifter, whose pull-up is sourced from start2, so it works from VIN alone. The start-up doubler runs on the clock pin whatever the sequencer does, and each phase's kick transfer lifts the rail whenever the phase is driven up, with or without a B window.
 
@@ -70,7 +70,7 @@ Two rows bound the timing. clkgen_dead_time is the smaller of the two gaps betwe
 | share switch | pfet_01v8_lvt 2/0.5 um | |
 | B and BN drivers | pfet_01v8_lvt 1.2/0.5 um, nfet_01v8_lvt 0.7/0.5 um | |
 | logic | 0.42 um devices, PMOS at l 0.5, NMOS at l 0.15 | at l 0.35 the PMOS leakage at VSG = 0 outweighs their smaller gates |
-| turn latches | an AND-OR-invert and a NOR a phase, logic devices, cap_mim_m3_1 3 x 3 um on each turn node | the latch only has to settle within half a period. PMOS at l 1 um gave the same boost swing at ff, 70 C, VIN 0.45 V, so they stay at l 0.5. Without the capacitor the latch was lost in passing at fast_hot, and with 18 fF it still clears within the half period at slow_cold's lowest rail (note "The clock generator locks on a slow cell ramp at slow_cold") |
+| turn latches | an AND-OR-invert and a NOR a phase, logic devices except the clear's two NMOS at 3/0.15 um, cap_mim_m3_1 3 x 3 um on each turn node | the latch only has to settle within half a period. PMOS at l 1 um gave the same boost swing at ff, 70 C, VIN 0.45 V, so they stay at l 0.5. Without the capacitor the latch was lost in passing at fast_hot and at tt, VIN 0.6 V. With 18 fF the clear at 0.42 um took over 400 ns at the lowest rail at slow_cold and the sequencer locked on 1 ms and 3 ms cell ramps; at 3 um it clears there within the half period (note "The turn latch's clear at the lowest rail") |
 | delay poly | res_xhigh_po_0p35, 150 um (request), 250 um (window), 300 um (hold), 300 um (late branch) | the poly sets the dead time and the margins at fast_hot |
 | clamp diodes | diode_pw2nd_05v5, 0.25 um2, on the six poly ends | keep a node that sees only gates or a PMOS drain within a junction drop of ground during a Newton step |
 
