@@ -160,13 +160,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - H1
      - Third round, whole circuit with the extracted pump at slow_cold: the cell ramped from 0 to 0.45 V in 300 us (1 uA, 100 pF) leaves VOUT at 0.04 mV after 450 us. The sequencer wakes on the start-up doubler's rail, where B2 rises late in every period just as want2 falls, so hold2 (the NOR of want2 and B2) never releases and phase 1 is never driven.
      - high
-     - Each B window needs its phase's turn, a latch that is set once the other phase has been driven and cleared when the clock asks for the other phase while it is idle, so a late B line cannot hold its phase for more than one period. 18 fF went on each turn node when the latch seemed to be cleared as the clock turns; that flip and later ones in the load and reference step benches were the time step, not the circuit, and the whole-circuit benches now run at trtol 3 (note "Turn latches flipped by the time step"). The settled state of the steady-state benches pins the latches, the start-up doubler and the request. The block note of the clock generator lists every state of the sequencer and its exit (note "The clock generator locks on a slow cell ramp at slow_cold"). On a 3 ms ramp at ff, 70 C, VIN 0.45 V the generator starts only as the cell reaches 0.45 V (startup_margin_hot, pending).
+     - Each B window needs its phase's turn, a latch that is set once the other phase has been driven and cleared when the clock asks for the other phase while it is idle, so a late B line cannot hold its phase for more than one period. 18 fF went on each turn node when the latch was cleared as the clock turns; later flips in the load and reference step benches were the time step, and the whole-circuit benches now run at trtol 3 (note "Turn latches flipped by the time step"), but without the 18 fF a turn was still lost at tt, VIN 0.6 V at trtol 3, so the capacitor stays. With the 18 fF the 0.42 um clear could not bring the turn down within the half period at the start-up doubler's lowest rail, and the sequencer locked again on 1 ms and 3 ms cell ramps at slow_cold and on the 3 ms ramp at ff, 70 C, VIN 0.45 V; the clear's NMOS are now 3 um (note "The turn latch's clear at the lowest rail"). The settled state of the steady-state benches pins the latches, the start-up doubler and the request. The block note of the clock generator lists every state of the sequencer and its exit (note "The clock generator locks on a slow cell ramp at slow_cold"). On a 3 ms ramp at ff, 70 C, VIN 0.45 V the generator starts only as the cell reaches 0.45 V (startup_margin_hot, pending); the figures of the 3 ms ramps with the 3 um clear are in doc/crossings.md.
      - ramp_output and ramp_settle (300 us ramp) and ramp_fast_settle (the function bench's 10 us ramp) at every corner; planted fault ``window_without_turn``; the 3 ms ramp and the shadow to 0.25 V, run once with ``crossings/startup_cases.sh``.
    * - H2
      - Third round: with GATE at ground and VOUT held at 1.2 V the whole circuit's pump gives 4 to 5% less than the pump bench (1.27 against 1.345 uA at fast_hot, VIN 0.45 V), so at full load the shunt keeps about 0.06 uA and the output after the load step is still moving at the end of the run.
      - high
      - About two thirds of the loss is the pump's own phase charge and the clock generator's current through the cell's 1 kOhm, which the pump bench's phases skip (note "Pump capacity in the whole circuit"). The OTA draws nine tenths of its bias from VIN (about 50 nA less from VOUT), the final PMOS of the clock generator was tried with its n-well on the rail and returned to VIN, and the load bench now steps its load once the output has settled and runs until the output and the sink's gate have settled again, up to 225 us after the step.
-     - the four loaded rows at fast_hot, VIN 0.45 V, met in the ``.ci/run`` of commit 2aabed0 (1.1992 V, 0.99 mV/uA, 67 us, one overshoot); circuit_capacity (capacity bench) at every corner, printed beside the pump bench's pump_capacity_ua_045 and pump_capacity_ua_050, 1.110 uA against 1.13 uA at fast_hot, VIN 0.45 V, pending with three recorded attempts as its out_of_reach.
+     - the four loaded rows at fast_hot, VIN 0.45 V, met in the ``.ci/run`` of commit 4526a2a (1.1992 V, 0.94 mV/uA, 67 us, one overshoot); circuit_capacity (capacity bench) at every corner, printed beside the pump bench's pump_capacity_ua_045 and pump_capacity_ua_050, 1.109 uA against 1.13 uA at fast_hot, VIN 0.45 V, pending with three recorded attempts as its out_of_reach.
    * - H3
      - Third round: ngspice drops the temperature coefficient of res_xhigh_po, so the clock generator's delays and the divider's current at 0 and 70 C rest on the 25 C value. The kit's model gives tc1 = -1.47e-3 - 5e-7 rs from 25 C, about -2.5e-3/K, twice the coefficient the review quoted, so the poly is 6.7% high at slow_cold and 9.9% low at fast_hot.
      - medium

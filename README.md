@@ -51,41 +51,41 @@ Whole circuit (limits from the specification; a row with VIN levels lists 0.45, 
 | Row | Condition | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | function, function_tt | power-up, 1 uA, 100 pF, corner VIN | 1.14 to 1.26 V | 1.1991 V | 1.1993 V | 1.1993 V |
-| output_noload | VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.1980, 1.1981, 1.1981 V | 1.1987, 1.1989, 1.1988 V | 1.2002, 1.2003, 1.2005 V |
+| output_noload | VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.1980, 1.1981, 1.1981 V | 1.1987, 1.1990, 1.1989 V | 1.2002, 1.2003, 1.2005 V |
 | output_load | VIN 0.45, 0.5, 0.6 V, 1 uA | 1.14 to 1.26 V | 1.1981, 1.1977, 1.1978 V | 1.1976, 1.1977, 1.1976 V | 1.1992, 1.1987, 1.1983 V |
-| efficiency | VIN 0.5 V, 1 uA | at least 18% | 22.6% | 20.5% | 21.2% |
-| load_regulation | 0 to 1 uA | at most 30 mV/uA | 0.11, 0.42, 0.24 | 1.03, 1.21, 1.21 | 0.99, 1.63, 2.16 |
-| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.2 mV | 8.6 mV | 7.5 mV |
-| noload_power | VIN 0.5 V | at most 15 uW | 5.35 uW | | |
-| loadstep_settle | 0 to 1 uA | at most 100 us | 32, 15, 0 us | 21, 0, 0 us | 67, 30, 0 us |
+| efficiency | VIN 0.5 V, 1 uA | at least 18% | 22.5% | 20.5% | 21.1% |
+| load_regulation | 0 to 1 uA | at most 30 mV/uA | 0.12, 0.42, 0.27 | 1.12, 1.28, 1.27 | 0.94, 1.63, 2.16 |
+| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.1 mV | 8.5 mV | 7.5 mV |
+| noload_power | VIN 0.5 V | at most 15 uW | 5.38 uW | | |
+| loadstep_settle | 0 to 1 uA | at most 100 us | 32, 16, 0 us | 21, 0, 0 us | 67, 30, 0 us |
 | loadstep_overshoots | 0 to 1 uA | at most 2 | 0, 0, 0 | 0, 0, 0 | 1, 0, 0 |
-| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 91 us | 102 us | 92 us |
-| startup_overshoot | same | at most 10% | 0.008% | 1.08% | 0.010% |
-| device_voltage | same | at most 1.98 V | 1.518 V | 1.508 V | 1.471 V |
-| device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.640 V |
-| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 0.65 to 0.75% | 1.09 to 1.19% | 0.69 to 1.12% |
-| model_agreement (model bench) | VIN 0.5 V, 1 uA | at most 15 mV | 1.65 mV | 1.25 mV | 0.86 mV |
+| startup_settle | VIN step to 0.45 V, 20 pF | at most 150 us | 91 us | 109 us | 92 us |
+| startup_overshoot | same | at most 10% | 0.008% | 1.23% | 0.010% |
+| device_voltage | same | at most 1.98 V | 1.515 V | 1.502 V | 1.469 V |
+| device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.632 V |
+| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA | at most 20% | 0.59 to 1.05% | 0.83 to 1.28% | 0.98 to 1.05% |
+| model_agreement (model bench) | VIN 0.5 V, 1 uA | at most 15 mV | 1.66 mV | 1.24 mV | 0.87 mV |
 | budget_loop_gain (model) | VIN 0.45 to 0.6 V, 0 to 1 uA | at most 1.0% | 0.137% | 0.096% | 0.310% |
-| stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | 1.1988 V | 0.00001 V | 0.0003 V |
-| stretch_peak_efficiency | the map's best tt point | 40% (stretch) | 33.6% at VIN 0.49 V, 1.4 uA | | |
+| stretch_low_vin | VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V (stretch) | 1.1990 V | 0.00001 V | 0.0002 V |
+| stretch_peak_efficiency | the map's best tt point | 40% (stretch) | 33.5% at VIN 0.49 V, 1.4 uA | | |
 
 Start-up on ramps of the cell, rows of the project (1 uA, 100 pF):
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | ramp_output | cell 0 to VIN in 300 us | 1.14 to 1.26 V | 1.1991 V | 1.1993 V | 1.1993 V |
-| ramp_settle | within 2% after the end of the 300 us ramp | at most 250 us | 76 us | 159 us | 53 us |
-| ramp_fast_settle | within 2% after the end of the function bench's 10 us ramp | at most 250 us | 127 us | 179 us | 103 us |
+| ramp_settle | within 2% after the end of the 300 us ramp | at most 250 us | 75 us | 167 us | 52 us |
+| ramp_fast_settle | within 2% after the end of the function bench's 10 us ramp | at most 250 us | 127 us | 188 us | 103 us |
 
 Mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V (lowest and highest sample; for the budgets the lowest mean less 3 sigma and the highest mean plus 3 sigma):
 
 | Row | Limit | Figure |
 |---|---|---|
-| output_noload_mismatch | 1.14 to 1.26 V | 1.1944 to 1.2024 V |
+| output_noload_mismatch | 1.14 to 1.26 V | 1.1945 to 1.2024 V |
 | output_load_mismatch | 1.14 to 1.26 V | 1.1926 to 1.2026 V |
 | budget_divider | within 0.75%, 3 sigma | -0.40 to +0.51% |
-| budget_offset | within 2.0%, 3 sigma | -0.49 to +0.83% |
-| budget_load_regulation | at most 0.83%, 3 sigma | -0.11 to +0.28% |
+| budget_offset | within 2.0%, 3 sigma | -0.50 to +0.83% |
+| budget_load_regulation | at most 0.83%, 3 sigma | -0.11 to +0.29% |
 | budget_ripple | at most 0.42%, 3 sigma | 0.16 to 0.34% |
 
 Blocks (the pump extracted, the others schematic; circuit_capacity is the whole circuit's capacity bench):
@@ -94,19 +94,19 @@ Blocks (the pump extracted, the others schematic; circuit_capacity is the whole 
 |---|---|---|---|---|
 | pump_open (VIN 0.45 V, 1.2 uA, sink off) | at least 1.30 V | 1.421 V | 1.472 V | 1.313 V |
 | pump_capacity (VIN 0.5 V, 1.2 V) | at most 2.1 uA | 1.881 uA | 2.094 uA | 1.661 uA |
-| circuit_capacity (VIN 0.45, 0.5 V, sink off, regulator running) | at least 1.13 uA | 1.312, 1.666 uA | 1.444, 1.884 uA | 1.110 uA, not met; 1.422 uA |
+| circuit_capacity (VIN 0.45, 0.5 V, sink off, regulator running) | at least 1.13 uA | 1.311, 1.666 uA | 1.428, 1.881 uA | 1.109 uA, not met; 1.421 uA |
 | pump_backward | at most 0.05 uA | 0.0002 uA | 0.00004 uA | 0.007 uA |
 | pump_rest_level | at least 0.1 V | 0.194 V | 0.181 V | 0.195 V |
 | pump_nmos_off | at most 0.05 V | 0.023 V | 0.041 V | 0.009 V |
 | pump_pmos_off | at least 0.1 V | 0.157 V | 0.142 V | 0.163 V |
 | well_multiplication (0.5 uA) | at least 1.5 | 2.77 | 2.79 | 2.69 |
 | well_multiplication_high (1.5 uA) | at least 1.5 | 2.88 | 2.74 | 2.87 |
-| loss_line (VIN 0.5 V) | at most 0.85 uW | 0.815 uW | | |
-| clkgen_boost_swing | at least 1.8 VIN | 1.888 | 1.870 | 1.813 |
-| clkgen_boost_margin | at least 5 ns | 21.12 ns | 29.96 ns | 10.84 ns |
-| clkgen_dead_time | at least 5 ns | 16.63 ns | 42.74 ns | 9.71 ns |
-| clkgen_device_voltage | at most 1.98 V | 0.983 V | 0.933 V | 1.164 V |
-| clkgen_power (VIN 0.5 V) | at most 0.5 uW | 0.736 uW, not met | | |
+| loss_line (VIN 0.5 V) | at most 0.85 uW | 0.835 uW | | |
+| clkgen_boost_swing | at least 1.8 VIN | 1.888 | 1.873 | 1.810 |
+| clkgen_boost_margin | at least 5 ns | 29.56 ns | 26.84 ns | 15.97 ns |
+| clkgen_dead_time | at least 5 ns | 17.08 ns | 43.38 ns | 10.12 ns |
+| clkgen_device_voltage | at most 1.98 V | 0.982 V | 0.934 V | 1.164 V |
+| clkgen_power (VIN 0.5 V) | at most 0.5 uW | 0.754 uW, not met | | |
 | ota_gain | at least 50 dB | 53.6 dB | 54.1 dB | 52.0 dB |
 | ota_supply | at most 100 nA | 44.9 nA | 44.1 nA | 44.9 nA |
 | ota_tail_headroom (VOUT 1.14 V) | at least 0.1 V | 0.238 V | 0.132 V | 0.369 V |
@@ -116,16 +116,16 @@ Blocks (the pump extracted, the others schematic; circuit_capacity is the whole 
 
 In the `signoff run signoff/wk_pump.toml` of the same `.ci/run`, which ends SIGNOFF PASS, the drawn pump core has no DRC violation, matches LVS in 66 devices and 13 ports, carries 932.9 fF of extracted wiring and covers 23747 um2, and its planted fault sink_drain_off_nw4 is caught by LVS. Its row pump_headroom gives 1.421, 1.305 and 1.313 V against 1.26 V at tt, slow_cold_cap_low and fast_hot_cap_low on the extracted netlist, with the schematic PNP included by the pump bench beside it, outside LVS. doc/wk_pump_layout.png shows the core.
 
-The crossings of process, passives, supply and temperature are in doc/crossings.md; they were run before the turn latches got their 18 fF and before the whole-circuit benches ran at trtol 3, and not since.
+The crossings of process, passives, supply and temperature are in doc/crossings.md, from runs on the cells of commit 2aabed0; the clock generator's crossings and the function cases have not been run again since the turn latches' clear went to 3 um. The 3 ms cell ramps at slow_cold and at ff, 70 C, VIN 0.45 V were run on the final cells.
 
 ## Status
 
 Every locked row of the specification is met at tt, slow_cold and fast_hot, including the four loaded rows at fast_hot, VIN 0.45 V, and the mismatch run meets its rows and budgets. Open, each with its figure in `signoff/pending`:
 
-- circuit_capacity at fast_hot, VIN 0.45 V: the whole circuit leaves 1.110 uA for a load against the 1.13 uA that the 1 uA load and the loop's 0.13 uA of shunt need, since the pump's own phase charge and the clock generator's current pass through the cell's 1 kOhm (note "Pump capacity in the whole circuit"). Three attempts are recorded (doc/notes/attempts/) and listed as the row's out_of_reach; the loaded rows there are met with the 0.11 uA of shunt left.
-- clkgen_power is 0.736 uW against the project's 0.5 uW since the clock generator bench carries the drawn pump's boost capacitors; the loss line, which holds the same charge, is met at 0.815 uW.
-- At the crossings, run before the latest changes, pump_capacity misses by 0.2% (ff, cap high, 70 C) and clkgen_boost_swing by 0.1% (ff, 70 C, VIN 0.45 V).
-- On a 3 ms ramp of the cell at ff, 70 C, to VIN 0.45 V, the pump starts only as the cell reaches 0.45 V and is still moving at the end of the run (startup_margin_hot, `make startup-cases`).
+- circuit_capacity at fast_hot, VIN 0.45 V: the whole circuit leaves 1.109 uA for a load against the 1.13 uA that the 1 uA load and the loop's 0.13 uA of shunt need, since the pump's own phase charge and the clock generator's current pass through the cell's 1 kOhm (note "Pump capacity in the whole circuit"). Three attempts are recorded (doc/notes/attempts/) and listed as the row's out_of_reach; the loaded rows there are met with the 0.11 uA of shunt left.
+- clkgen_power is 0.754 uW against the project's 0.5 uW since the clock generator bench carries the drawn pump's boost capacitors; the loss line, which holds the same charge, is met at 0.835 uW.
+- At the crossings (cells of commit 2aabed0), pump_capacity misses by 0.2% (ff, cap high, 70 C) and clkgen_boost_swing by 0.4% (ff, 70 C, VIN 0.45 V); the clock generator's crossings were not run again on the final cells.
+- On a 3 ms ramp of the cell at ff, 70 C, to VIN 0.45 V, the pump starts only as the cell reaches 0.45 V and is still moving at the end of the run (startup_margin_hot, `make startup-cases`). The same ramp at slow_cold locked with the turn latches' clear at 0.42 um and settles 78 us after the ramp's end with it at 3 um (note "The turn latch's clear at the lowest rail").
 - The clock generator bench does not reproduce the pump's load on the rail during start-up (clkgen_bench_load); the function, startup and ramp benches cover it.
 - The goals beyond the specification, VIN 0.40 V and 40% peak efficiency, are missed.
 - CI time: the `.ci/run` of commit 2aabed0 took 3599 s on 8 cores against the 30 minute aim, 2322 s of it in the wattkin spec runs and 1214 s in its faults, and its simulation runs add up to about 325 core-minutes against the 200 that would keep a 2-core machine within its 120 minutes (ci_time). The load bench takes 125 of them, the reference step 63 and the ramp fault's three 300 us ramps 33; trtol 3, which the turn latches need, costs about 30% with KLU.

@@ -35,7 +35,7 @@ The CI corners pair the transistor corner with the usual sense of the passives a
 | trim steps | 0.8 to 1.2% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% |
 | divider current | | 117.7 nA | 87.0 nA | 117.7 nA | 87.0 nA |
 
-Every row above comes from the fifth `make crossings` run (three jobs, on the tree of commit cebeb8d, whose cells are those of commit 2aabed0: the turn latches with their 18 fF, the OTA's bias drawn from VIN, the benches at trtol 3). The pump, devices, OTA and trim figures are those of the fourth run to the last digit shown, since their cells and benches did not change; the clock generator's rows moved by up to 0.8 ns, and the B margin at ss_caplow_cold and ss_cold_high_vin grew (15.56 to 22.7 ns and 7.36 to 8.0 ns).
+Every row above comes from the fifth `make crossings` run (three jobs, on the tree of commit cebeb8d, whose cells are those of commit 2aabed0: the turn latches with their 18 fF, the OTA's bias drawn from VIN, the benches at trtol 3). The pump, devices, OTA and trim figures are those of the fourth run to the last digit shown, since their cells and benches did not change; the clock generator's rows moved by up to 0.8 ns, and the B margin at ss_caplow_cold and ss_cold_high_vin grew (15.56 to 22.7 ns and 7.36 to 8.0 ns). The clock generator's rows and the function bench below have not been run again since the turn latches' clear went from 0.42 to 3 um (commit 0c5e14c), and neither has the poly-tc crossing.
 
 pump_capacity misses by 0.2% at ff_caphigh_hot. The flying capacitance was sized into a window between this row and pump_open at fast_hot with cap low, which holds with 1% to spare, so the miss is listed in signoff/pending rather than mended by a smaller capacitor. clkgen_boost_swing misses by 0.4% at ff_hot_low_vin, where it gave 1.805 before the turn latches and 1.798 before their 18 fF. Longer turn latch PMOS (l 1 um in place of 0.5 um, against their leakage at 70 C) gave the same 1.798 in a probe run of the clock generator bench at that crossing, so the swing is lost to the latches' load on the sequencer's timing rather than to leakage, and the miss is listed.
 
@@ -74,7 +74,7 @@ The stretch case at VIN 0.40 V, which the function bench also runs, here at 1 uA
 
 These come from one `make startup-cases` run on the cells of commit 2afa214; the cell voltages are the source's value at that time, 1 kOhm ahead of the pin. Every case starts, and none waits: in the shadow the output falls to zero while the cell is at 0.25 V, and the generator and the loop start again from whatever state the shadow left them in. On the slow ramp the pump starts only once the cell is at 0.43 V at slow_cold and at 0.45 V at fast_hot, where the leakage of the LVT logic at 70 C holds the start-up doubler's rail lowest. At fast_hot the output passes 1.14 V with the cell at 0.487 V, above the 0.45 V at which the CI corner's startup row steps it. The same ramp at ff, 70 C ending at VIN 0.45 V (ff_hot_low_vin, `signoff sim crossings/crossings.toml ramp_long --corner ff_hot_low_vin --at ramp=3m --at iload=1u`, cells of commit 736aa51) starts with no margin at all: the start-up doubler holds the rail at 0.39 to 0.46 V, below 1.1 VIN, until the cell is at 0.45 V, the output passes 0.1 V at 3.03 ms and 1.14 V at 3.25 ms, and it is still moving 8.75 mV between the last two groups of ten periods when the run ends at 3.3 ms. The leakage of the rail's LVT logic at 70 C is what holds the rail down, and the item stands in signoff/pending as startup_margin_hot.
 
-The turn latches got their 18 fF capacitors (commit ef0fd7f) after these cases, the fourth crossings run and the second poly-tc run were made, and none of them was run again with the capacitors.
+The turn latches got their 18 fF capacitors (commit ef0fd7f) after the table above was made. A `make startup-cases` run on the cells of commit 2aabed0 (tree of commit cebeb8d) then found the 3 ms ramp locked at slow_cold (VOUT 0.016 mV at 3.1 ms) and at ff_hot_low_vin (16 mV at 3.3 ms), while the shadows started (VOUT 1.1990, 1.1993 and 1.1991 V, settling 90, 158 and 75 us after the cell's return at tt, slow_cold and fast_hot). The turn latch's clear could not carry the 18 fF down at the lowest rail (note "The turn latch's clear at the lowest rail"), and its NMOS are now 3 um wide. On those cells (commit 4526a2a), `signoff sim crossings/crossings.toml ramp_long --corner CORNER --at ramp=3m --at iload=1u --samples 0` at slow_cold passes 0.1 V at 2.89 ms with the cell at 0.434 V and 1.14 V at 3.03 ms, and settles at 1.1993 V 78 us after the ramp's end with 3.2% overshoot; at ff_hot_low_vin it passes 0.1 V at 3.02 ms and 1.14 V at 3.25 ms and is still moving 9.64 mV between its last groups when the run ends at 3.3 ms, as before (startup_margin_hot). The 3 ms ramps at tt and fast_hot and the shadows were not run again on these cells.
 
 ## Poly temperature coefficient
 
@@ -143,5 +143,7 @@ These figures come from the second `make poly-tc` run (two jobs, on the tree of 
 The divider's current follows 1/factor, from 117.7 to 130.6 nA at fast_hot, against about 124.5 nA with the architecture's factor. The OTA's supply does not move, because its only poly is a res_high_po, whose coefficient ngspice applies. The regulator therefore takes 0.176 uA from VOUT at fast_hot with the coefficient, within the 0.20 uA budget, and 0.126 uA at slow_cold.
 
 A run of the same crossing on the cells of commit 8472f48, the generator before the turn latches and the OTA with its bias from VOUT, gave 0.226 uA at fast_hot (0.096 uA of OTA supply with 0.131 uA of divider), which the OTA's new bias branch has closed, and 7.11 ns falling to 6.37 ns (held) for the fast_hot margin.
+
+A third `make poly-tc` run (two jobs, tree of commit cebeb8d, cells of commit 2aabed0 with the turn latches' 18 fF) gave at slow_cold dead time 42.74, 43.94 and 43.42 ns, B margin 29.96, 30.78 and 29.27 ns and swing 1.870, 1.872 and 1.871 VIN (drawn, scaled, held), at fast_hot dead time 9.71, 9.00 and 9.18 ns, B margin 10.84, 9.27 and 9.60 ns and swing 1.813, 1.815 and 1.814 VIN, the same figures 20 us later within 0.8 ns, and the regulator's current 131.1, 125.6 and 125.6 nA at slow_cold and 162.6, 175.5 and 175.5 nA at fast_hot: every figure meets its limit. It was not run again after the turn latches' clear went to 3 um.
 
 The script exits with 0 when every figure is read and meets its limit, 1 when a figure misses its limit, and 2 when a run fails or a figure is missing. The second run exited with 0.

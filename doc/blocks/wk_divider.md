@@ -48,7 +48,7 @@ The string stays at 12 MOhm for that reason. A string twice as long halves the r
 
 ## Measured
 
-The figures below come from the `.ci/run` of commit 2aabed0 on a clean clone, from its `signoff run signoff/wattkin.toml`. The trim bench runs the schematic of the divider alone, once for each code with VOUT held at 1.2 V, at the corner of each column. The divider share of the error budget comes from the load bench (extracted pump with schematic blocks) over the mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V, as the mean and 3 sigma of FB against a third of VOUT.
+The figures below come from the `.ci/run` of commit 4526a2a on a clean clone, from its `signoff run signoff/wattkin.toml`. The trim bench runs the schematic of the divider alone, once for each code with VOUT held at 1.2 V, at the corner of each column. The divider share of the error budget comes from the load bench (extracted pump with schematic blocks) over the mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V, as the mean and 3 sigma of FB against a third of VOUT.
 
 | Row or figure | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|

@@ -64,7 +64,7 @@ The release sense is a third branch of the tail with its gate on VREF. Its curre
 
 ## Measured
 
-The figures below come from the `.ci/run` of commit 2aabed0 on a clean clone, from its `signoff run signoff/wattkin.toml`. The ota bench runs the schematic of the OTA with the schematic divider and a copy of the sink, at the corner of each column. An ideal servo sets the reference for 1 uA in the sink copy for the operating points, the gain comes from a short DC sweep around that point, and a transient from zero ramps VIN and VOUT through the hold and its release. The offset share of the error budget comes from the load bench (extracted pump with schematic blocks) over the mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V, as the mean and 3 sigma of the difference between VREF and FB, referred to the output.
+The figures below come from the `.ci/run` of commit 4526a2a on a clean clone, from its `signoff run signoff/wattkin.toml`. The ota bench runs the schematic of the OTA with the schematic divider and a copy of the sink, at the corner of each column. An ideal servo sets the reference for 1 uA in the sink copy for the operating points, the gain comes from a short DC sweep around that point, and a transient from zero ramps VIN and VOUT through the hold and its release. The offset share of the error budget comes from the load bench (extracted pump with schematic blocks) over the mismatch run at tt, ten fixed-seed samples at each of VIN 0.45 and 0.6 V, as the mean and 3 sigma of the difference between VREF and FB, referred to the output.
 
 | Row or figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ The figures below come from the `.ci/run` of commit 2aabed0 on a clean clone, fr
 
 | Row | Bench | Limit | Mismatch run, tt |
 |---|---|---|---|
-| budget_offset | load | within 2.0%, 3 sigma | -0.49 to +0.83% |
+| budget_offset | load | within 2.0%, 3 sigma | -0.50 to +0.83% |
 
 After the release GATE falls by 12 to 53 mV before the output reaches its target, and the hold re-arms to VIN once VOUT falls to zero. budget_loop_gain, the finite-gain share, comes from the behavioural model with this OTA's gain: 0.137%, 0.096% and 0.310% at tt, slow_cold and fast_hot against 1.0% (model bench of the same run, datasheet "Wattkin regulated charge pump", section "Behavioural model").
 

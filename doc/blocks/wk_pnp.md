@@ -38,7 +38,7 @@ The PNP has no layout of its own and is outside LVS. The drawn pump core holds t
 
 ## Measured
 
-The PNP has no bench of its own. Its multiplication is measured on the pump bench as the drop of the pump's output current over the sink current, with the output held at 1.2 V at the corner's VIN. The figures below come from the `.ci/run` of commit 2aabed0 on a clean clone, on the extracted pump core with this schematic PNP beside it. The first two rows come from `signoff run signoff/wattkin.toml` at tt, slow_cold and fast_hot (VIN 0.5, 0.45 and 0.6 V), the last two from `signoff run signoff/wk_pump.toml` at tt, slow_cold_cap_low and fast_hot_cap_low (all at VIN 0.45 V).
+The PNP has no bench of its own. Its multiplication is measured on the pump bench as the drop of the pump's output current over the sink current, with the output held at 1.2 V at the corner's VIN. The figures below come from the `.ci/run` of commit 4526a2a on a clean clone, on the extracted pump core with this schematic PNP beside it. The first two rows come from `signoff run signoff/wattkin.toml` at tt, slow_cold and fast_hot (VIN 0.5, 0.45 and 0.6 V), the last two from `signoff run signoff/wk_pump.toml` at tt, slow_cold_cap_low and fast_hot_cap_low (all at VIN 0.45 V).
 
 | Row or figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
