@@ -44,7 +44,7 @@ The trim changes VOUT by about +1.0% a code, rising with the code: code 0 gives 
 
 ## Results
 
-The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of commit 2aabed0 (3599 s on 8 cores; its runs of ngspice and the model bench's decks add up to about 325 core-minutes). Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step, capacity and peak benches start from a written settled state and check that it has settled; the function, ramp and startup benches start from zero. The model rows come from the model bench of the same run; the model itself and its rows are described in doc/model.md. The peak efficiency is the peak bench of the same run on the point of the model's map in benches/peak_points.sp.
+The figures below come from the `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` of `make test`, run by `.ci/run` on a clean clone of commit 4526a2a (4112 s on 8 cores, with two 3 ms ramp runs of `make startup-cases` beside it for its first 47 minutes; 2919 s of spec runs and 1132 s of faults). Whole-circuit runs use the extracted pump core (layout/wk_pump.py, extracted by signoff) with the schematic PNP beside it, and the schematics of the clock generator, OTA and divider; signoff labels such runs "on the schematic" because a schematic block is present. Block rows name their view. The load, reference-step, capacity and peak benches start from a written settled state and check that it has settled; the function, ramp and startup benches start from zero. The model rows come from the model bench of the same run; the model itself and its rows are described in doc/model.md. The peak efficiency is the peak bench of the same run on the point of the model's map in benches/peak_points.sp.
 
 Whole circuit (limits from the specification; a row with VIN levels lists 0.45, 0.5 and 0.6 V in that order):
 
@@ -128,9 +128,9 @@ Every locked row of the specification is met at tt, slow_cold and fast_hot, incl
 - On a 3 ms ramp of the cell at ff, 70 C, to VIN 0.45 V, the pump starts only as the cell reaches 0.45 V and is still moving at the end of the run (startup_margin_hot, `make startup-cases`). The same ramp at slow_cold locked with the turn latches' clear at 0.42 um and settles 78 us after the ramp's end with it at 3 um (note "The turn latch's clear at the lowest rail").
 - The clock generator bench does not reproduce the pump's load on the rail during start-up (clkgen_bench_load); the function, startup and ramp benches cover it.
 - The goals beyond the specification, VIN 0.40 V and 40% peak efficiency, are missed.
-- CI time: the `.ci/run` of commit 2aabed0 took 3599 s on 8 cores against the 30 minute aim, 2322 s of it in the wattkin spec runs and 1214 s in its faults, and its simulation runs add up to about 325 core-minutes against the 200 that would keep a 2-core machine within its 120 minutes (ci_time). The load bench takes 125 of them, the reference step 63 and the ramp fault's three 300 us ramps 33; trtol 3, which the turn latches need, costs about 30% with KLU.
+- CI time: the `.ci/run` of commit 2aabed0 took 3599 s on 8 cores against the 30 minute aim, 2322 s of it in the wattkin spec runs and 1214 s in its faults, and its simulation runs add up to about 325 core-minutes against the 200 that would keep a 2-core machine within its 120 minutes (ci_time); that of commit 4526a2a took 4112 s with two other simulations beside it. Probes of the solver's tolerances and the time step found no saving that keeps the turn latches and the clamps in hand (note "Time step and tolerances of the whole-circuit benches"). The load bench takes 125 of them, the reference step 63 and the ramp fault's three 300 us ramps 33; trtol 3, which the turn latches need, costs about 30% with KLU.
 
-Six faults are planted, each a patch that signoff applies to a copy, and each was caught in the same run: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails, -1.04%); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails, -2.67 to -5.85 ns); both B windows opened without their turn in the clock generator (ramp_output fails at slow_cold, where the output stays at 0.06 mV); one flying capacitor drawn at half its area in the pump's layout (pump_output_resistance, a model row, fails at fast_hot, 0.871 MOhm); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
+Six faults are planted, each a patch that signoff applies to a copy, and each was caught in the same run: the stage-4 n-well tied to VOUT as in an ordinary stage, in schematic and layout (well_multiplication_high fails, 1.00 at tt); the T1 and T0 trim segments exchanged (trim_step_min fails, -1.04%); the phase 1 hold poly drawn at a tenth of its length in the clock generator (clkgen_boost_margin fails, -4.72 ns at fast_hot); both B windows opened without their turn in the clock generator (ramp_output fails at slow_cold, where the output stays at 0.06 mV); one flying capacitor drawn at half its area in the pump's layout (pump_output_resistance, a model row, fails at fast_hot, 0.871 MOhm); and, in the wk_pump configuration, the sink's drain left off NW4 in the layout (LVS fails).
 
 ## Use
 

@@ -56,4 +56,4 @@ The planted fault ordinary_stage4_well ties NW4 to VOUT, as in an ordinary stage
 
 ## Not met
 
-Every row that the PNP enters is met. The drawn pump's configuration lists wk_pump alone, and its pump bench includes this schematic beside the extracted netlist, outside LVS, so pump_headroom is judged on the extracted netlist (1.421, 1.305 and 1.313 V against 1.26 V at tt, slow_cold_cap_low and fast_hot_cap_low in the `.ci/run` of commit 2aabed0, which ends that configuration in SIGNOFF PASS). The PNP's gain in silicon rests on the kit's pnp_05v5 model.
+Every row that the PNP enters is met. The drawn pump's configuration lists wk_pump alone, and its pump bench includes this schematic beside the extracted netlist, outside LVS, so pump_headroom is judged on the extracted netlist (1.421, 1.305 and 1.313 V against 1.26 V at tt, slow_cold_cap_low and fast_hot_cap_low in the `.ci/run` of commit 4526a2a, which ends that configuration in SIGNOFF PASS). The PNP's gain in silicon rests on the kit's pnp_05v5 model.
