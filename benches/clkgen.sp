@@ -120,9 +120,8 @@ rgate_b2nd gate_b2nd 0 100meg
 .control
 set num_threads=1
 
-* every node starts at 0 V with the cell. At slow_cold the bench's generator, which lacks the
-* pump's kick transfer load, starts at about 41 us since the turn latches' clear is 3 um wide
-* (33.5 us before), so the bench runs 60 us
+* every node starts at 0 V with the cell. At slow_cold the generator first pulses B1 at about
+* 41 us (note "The turn latch's clear at the lowest rail"), so the bench runs 60 us
 tran 1n 60.5u 0 1n uic
 
 * the last whole period, 59 to 60 us

@@ -51,7 +51,7 @@ spec runs, 189 s of faults).
 
 
 **Tolerances probed again at trtol 3.** After commit 2aabed0 the load bench's deck at tt, VIN
-0.5 V was cut to its first 40 us and run alone with each change below (one thread, `rusage all`,
+0.5 V (extracted pump with the schematic blocks) was cut to its first 40 us and run alone with each change below (one thread, `rusage all`,
 six runs at once on 8 cores). The whole-circuit benches need about 320 time points a simulated
 microsecond, of which half are the clock generator's edges and half the 5 ns maximum step between
 them, at 4.4 Newton iterations a point and 0.85 ms an iteration, almost all in the device models.

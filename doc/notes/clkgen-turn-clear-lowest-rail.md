@@ -19,7 +19,7 @@ late in every period, which is the lock that the turn latch was made to break (n
 generator locks on a slow cell ramp at slow_cold"). The 18 fF came from the flip of the latch in
 passing at fast_hot (same note, "The latch lost in passing").
 
-**Tried.** The 1 ms copy at slow_cold (cell 0.30 to 0.45 V), and a settled load deck at rest
+**Tried.** Every run below is the whole circuit, extracted pump with the schematic blocks, on probe copies of `signoff sim` run folders of commit 2aabed0 with the clock generator edited in the copy. The 1 ms copy at slow_cold (cell 0.30 to 0.45 V), and a settled load deck at rest
 for 120 us at tt, VIN 0.6 V, mismatch sample 10, where turns had been lost before, and at fast_hot
 at VIN 0.5 V (and 0.6 V where marked), trtol 3, 5 ns steps. A lost turn is a period in which a turn
 falls other than once or a B line does not rise.
@@ -38,3 +38,14 @@ in the note "Turn latches flipped by the time step", so the capacitor stays.
 **Fix.** The two clear nmos of each turn latch are 3 um wide, seven times the former current,
 with the 18 fF kept. The 3 ms ramps and the shadow ran again on these cells (doc/crossings.md,
 section "Start-up cases").
+
+**The clock generator bench started late.** The clean-clone `.ci/run` of commit 0c5e14c, the
+first with the 3 um clear, failed: the clock generator bench at slow_cold, which measured 39 to
+40 us, had no B1 pulse by then, so its four rows had no value there and the planted fault
+short_hold_poly could not be judged. With the wider clear the bench's generator, which has the
+pump's boost load but not its kick transfer, first pulses B1 at 41.3 us in place of 33.5 us (the
+clear's gates add load to request, request_bar and the hold lines; no run separated that from the
+change in the turns themselves); a copy of the bench run to 100 us gives 43.3 ns
+of dead time, 26.8 ns of margin and a swing of 1.874 VIN at 99 to 100 us. The whole circuit's
+function, ramp and startup benches at slow_cold were met in that run. The bench now runs to 60 us
+and measures 59 to 60 us, and the `.ci/run` of commit 4526a2a was green.
