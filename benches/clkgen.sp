@@ -353,6 +353,10 @@ let across = v(xclkgen.kick1) - v(xclkgen.up_gate1)
 let stress = (stress + across + abs(stress - across)) / 2
 let across = v(xclkgen.kick2) - v(xclkgen.up_gate2)
 let stress = (stress + across + abs(stress - across)) / 2
+let across = v(xclkgen.rail) - v(xclkgen.up_gate1)
+let stress = (stress + across + abs(stress - across)) / 2
+let across = v(xclkgen.rail) - v(xclkgen.up_gate2)
+let stress = (stress + across + abs(stress - across)) / 2
 let stress_max = maximum(stress)
 echo "vmax_device_v = $&stress_max"
 .endc

@@ -10,6 +10,11 @@ cload vout 0 100p
 .param settled_load=0
 .include $ROOT/benches/settled.ic
 
+* latest time of the load step; a corner whose loop starts further from the written state sets
+* its own in the corner's params
+.param step_latest=75u
+.csparam step_latest={step_latest}
+
 .control
 set num_threads=1
 save v(vout) v(xdut.fb) v(vref_pin) v(vin_pin) i(vin_meter) v(clk_pin) i(vclk_meter) i(vload_meter)
@@ -20,12 +25,13 @@ save v(xdut.gate) v(xdut.nw4) v(xdut.xclkgen.rail)
 * "Turn latches flipped by the time step"); KLU wins back part of the cost
 option reltol=1e-3 nodedamping=1 trtol=3 klu
 
-* no load until settled, from 40 us and at most until 75 us, then 1 uA until settled again, up to
-* 225 us after the step
+* no load until settled, from 40 us and at most until step_latest, then 1 uA until settled again,
+* up to 225 us after the step
 let check_from = 40u
-let last = 75u
+let last = step_latest
+let run_end = step_latest + 225u
 stop when time > $&check_from
-tran 5n 300u
+tran 5n $&run_end
 .include $ROOT/benches/settle.spice
 let step_time = now
 alter vload_level dc=1u

@@ -21,11 +21,11 @@ The CI corners pair the transistor corner with the usual sense of the passives a
 | pump_pmos_off | at least 0.1 V | 0.187 V | 0.132 V | 0.163 V | 0.142 V |
 | well_multiplication (0.5 uA) | at least 1.5 | 3.22 | 2.27 | 2.63 | 2.92 |
 | well_multiplication_high (1.5 uA) | at least 1.5 | 2.96 | 2.46 | 2.79 | 2.97 |
-| clkgen_boost_swing | at least 1.8 VIN | 1.844 | 1.830 | **1.793** | 1.905 |
-| clkgen_boost_margin | at least 5 ns | 22.7 ns | 20.7 ns | 15.1 ns | 8.0 ns |
-| clkgen_dead_time | at least 5 ns | 40.91 ns | 16.04 ns | 15.03 ns | 17.02 ns |
-| clkgen_device_voltage | at most 1.98 V | 0.92 V | 0.97 V | 0.88 V | 1.20 V |
-| clock generator start | | 31.6 us | 13.1 us | 18.2 us | 13.3 us |
+| clkgen_boost_swing | at least 1.8 VIN | 1.846 | 1.830 | **1.797** | 1.904 |
+| clkgen_boost_margin | at least 5 ns | 22.3 ns | 26.5 ns | 22.8 ns | 7.6 ns |
+| clkgen_dead_time | at least 5 ns | 41.14 ns | 16.65 ns | 15.75 ns | 17.32 ns |
+| clkgen_device_voltage | at most 1.98 V | 1.13 V | 1.23 V | 1.07 V | 1.57 V |
+| clock generator start | | 39.4 us | 13.1 us | 19.1 us | 12.4 us |
 | ota_gain | at least 50 dB | 54.1 dB | 52.0 dB | 52.0 dB | 54.1 dB |
 | ota_supply | at most 100 nA | 44.0 nA | 44.8 nA | 44.7 nA | 44.7 nA |
 | ota_tail_headroom | at least 0.1 V | 0.132 V | 0.369 V | 0.369 V | 0.132 V |
@@ -35,11 +35,26 @@ The CI corners pair the transistor corner with the usual sense of the passives a
 | trim steps | 0.8 to 1.2% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% |
 | divider current | | 117.7 nA | 87.0 nA | 117.7 nA | 87.0 nA |
 
-Every row above comes from the fifth `make crossings` run (three jobs, on the tree of commit cebeb8d, whose cells are those of commit 2aabed0: the turn latches with their 18 fF, the OTA's bias drawn from VIN, the benches at trtol 3). The pump, devices, OTA and trim figures are those of the fourth run to the last digit shown, since their cells and benches did not change; the clock generator's rows moved by up to 0.8 ns, and the B margin at ss_caplow_cold and ss_cold_high_vin grew (15.56 to 22.7 ns and 7.36 to 8.0 ns). The clock generator's rows and the function bench below have not been run again since the turn latches' clear went from 0.42 to 3 um (commit 0c5e14c), and neither has the poly-tc crossing.
+Every row above comes from the sixth `make crossings` run (seven jobs), on the cells with the final PMOS of the clock generator in an n-well on the rail. The pump, devices, OTA and trim figures are those of the fifth run to the last digit shown, since their cells and benches did not change. The clock generator's device voltage now includes the rail against each final PMOS gate, which is the largest pair at every crossing.
 
-pump_capacity misses by 0.2% at ff_caphigh_hot. The flying capacitance was sized into a window between this row and pump_open at fast_hot with cap low, which holds with 1% to spare, so the miss is listed in signoff/pending rather than mended by a smaller capacitor. clkgen_boost_swing misses by 0.4% at ff_hot_low_vin, where it gave 1.805 before the turn latches and 1.798 before their 18 fF. Longer turn latch PMOS (l 1 um in place of 0.5 um, against their leakage at 70 C) gave the same 1.798 in a probe run of the clock generator bench at that crossing, so the swing is lost to the latches' load on the sequencer's timing rather than to leakage, and the miss is listed.
+pump_capacity misses by 0.2% at ff_caphigh_hot. The flying capacitance was sized into a window between this row and pump_open at fast_hot with cap low, which holds with 1% to spare, so the miss is listed in signoff/pending rather than mended by a smaller capacitor. clkgen_boost_swing misses by 0.2% at ff_hot_low_vin. Longer turn latch PMOS (l 1 um in place of 0.5 um, against their leakage at 70 C) gave the same swing in a probe run of the clock generator bench at that crossing, so the swing is lost to the latches' load on the sequencer's timing rather than to leakage, and the miss is listed.
 
-The clock generator's power and the loss line are budgeted at tt and VIN 0.5 V only. At the crossings they come to 0.59 to 1.70 uW (clock generator, with the bench's stand-in of the drawn pump) and 0.65 to 1.79 uW (loss line), and they are not judged there.
+The clock generator's power and the loss line are budgeted at tt and VIN 0.5 V only. At the crossings they come to 0.60 to 1.39 uW (clock generator, with the bench's stand-in of the drawn pump) and 0.67 to 1.48 uW (loss line), and they are not judged there.
+
+## Load bench at ff_caphigh_hot
+
+The efficiency row is held at ff_caphigh_hot, where the pump is strongest (high capacitors) and the leakage largest (ff, 70 C), by the load bench in the same run (`signoff sim crossings/crossings.toml load --corner ff_caphigh_hot --at vdd=0.5 --samples 0`). The loop starts further from the bench's written state here, so the corner gives the bench up to 150 us before its load step.
+
+| Row | Limit | ff_caphigh_hot, VIN 0.5 V |
+|---|---|---|
+| efficiency, 1 uA | at least 18% | 18.62% |
+| output_noload, output_load | 1.14 to 1.26 V | 1.1999 V, 1.1980 V |
+| load_regulation | at most 30 mV/uA | 1.87 mV/uA |
+| ripple, 1 uA, 100 pF | at most 20 mV p-p | 6.2 mV |
+| input power at no load | | 6.48 uW |
+| loadstep_settle, loadstep_overshoots | at most 100 us, at most 2 | 14 us, 0 |
+
+Every row is met. The efficiency row rests on the final PMOS wells of the clock generator being on the rail, without which the low phase's PMOS leaked about 1.2 uA at 70 C (note "Final PMOS leakage at ff, 70 C with high capacitors").
 
 ## Function bench at 0 and 70 C
 
@@ -47,13 +62,13 @@ Power-up from VIN alone into 100 pF at 1 uA, at the corner's VIN (tt 0.5 V, ss 0
 
 | Process | 0 C | 70 C |
 |---|---|---|
-| tt | 1.199 V, settled in 121 us, overshoot 2.1% (tt_cold) | 1.200 V, settled in 138 us, overshoot 3.0% (tt_hot) |
-| ss | 1.199 V, settled in 179 us, overshoot 3.1% (slow_cold) | 1.199 V, settled in 164 us, overshoot 3.1% (ss_hot) |
+| tt | 1.199 V, settled in 122 us, overshoot 2.1% (tt_cold) | 1.200 V, settled in 138 us, overshoot 3.1% (tt_hot) |
+| ss | 1.199 V, settled in 189 us, overshoot 3.2% (slow_cold) | 1.199 V, settled in 165 us, overshoot 3.1% (ss_hot) |
 | ff | 1.199 V, settled in 78 us, overshoot 1.9% (ff_cold) | 1.199 V, settled in 103 us, overshoot 2.8% (fast_hot) |
 
-These come from the fifth `make crossings` run. Every case starts and regulates, the typical process cold and the F1 case of the review (tt, 0 C, VIN 0.5 V, 1 uA) included, with no run past 1.26 V.
+These come from the sixth `make crossings` run. Every case starts and regulates, the typical process cold and the F1 case of the review (tt, 0 C, VIN 0.5 V, 1 uA) included, with no run past 1.26 V.
 
-The stretch case at VIN 0.40 V, which the function bench also runs, here at 1 uA since `--at iload=1u` applies to it too (CI's stretch row has 0.5 uA), starts at tt_cold, tt_hot, ss_hot and ff_cold but is still moving at the end of the run (5.6 to 11.0 mV between the last two groups of 10 periods), and does not start at slow_cold and fast_hot (below 0.001 V).
+The stretch case at VIN 0.40 V, which the function bench also runs, here at 1 uA since `--at iload=1u` applies to it too (CI's stretch row has 0.5 uA), starts at tt_cold, tt_hot, ss_hot and ff_cold but is still moving at the end of the run (5.7 to 17.1 mV between the last two groups of 10 periods), and does not start at slow_cold and fast_hot (below 0.001 V).
 
 ## Start-up cases
 
@@ -144,6 +159,6 @@ The divider's current follows 1/factor, from 117.7 to 130.6 nA at fast_hot, agai
 
 A run of the same crossing on the cells of commit 8472f48, the generator before the turn latches and the OTA with its bias from VOUT, gave 0.226 uA at fast_hot (0.096 uA of OTA supply with 0.131 uA of divider), which the OTA's new bias branch has closed, and 7.11 ns falling to 6.37 ns (held) for the fast_hot margin.
 
-A third `make poly-tc` run (two jobs, tree of commit cebeb8d, cells of commit 2aabed0 with the turn latches' 18 fF) gave at slow_cold dead time 42.74, 43.94 and 43.42 ns, B margin 29.96, 30.78 and 29.27 ns and swing 1.870, 1.872 and 1.871 VIN (drawn, scaled, held), at fast_hot dead time 9.71, 9.00 and 9.18 ns, B margin 10.84, 9.27 and 9.60 ns and swing 1.813, 1.815 and 1.814 VIN, the same figures 20 us later within 0.8 ns, and the regulator's current 131.1, 125.6 and 125.6 nA at slow_cold and 162.6, 175.5 and 175.5 nA at fast_hot: every figure meets its limit. It was not run again after the turn latches' clear went to 3 um.
+A third `make poly-tc` run (two jobs, tree of commit cebeb8d, cells of commit 2aabed0 with the turn latches' 18 fF) gave at slow_cold dead time 42.74, 43.94 and 43.42 ns, B margin 29.96, 30.78 and 29.27 ns and swing 1.870, 1.872 and 1.871 VIN (drawn, scaled, held), at fast_hot dead time 9.71, 9.00 and 9.18 ns, B margin 10.84, 9.27 and 9.60 ns and swing 1.813, 1.815 and 1.814 VIN, the same figures 20 us later within 0.8 ns, and the regulator's current 131.1, 125.6 and 125.6 nA at slow_cold and 162.6, 175.5 and 175.5 nA at fast_hot: every figure meets its limit. It was not run again after the turn latches' clear went to 3 um or after the final PMOS wells went to the rail.
 
 The script exits with 0 when every figure is read and meets its limit, 1 when a figure misses its limit, and 2 when a run fails or a figure is missing. The second run exited with 0.
