@@ -166,7 +166,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Third round: with GATE at ground and VOUT held at 1.2 V the whole circuit's pump gives 4 to 5% less than the pump bench (1.27 against 1.345 uA at fast_hot, VIN 0.45 V), so at full load the shunt keeps about 0.06 uA and the output after the load step is still moving at the end of the run.
      - high
      - About two thirds of the loss is the pump's own phase charge and the clock generator's current through the cell's 1 kOhm, which the pump bench's phases skip (note "Pump capacity in the whole circuit"). The OTA draws nine tenths of its bias from VIN (about 50 nA less from VOUT), the final PMOS of the clock generator have their n-wells on the rail (row E1), and the load bench now steps its load once the output has settled and runs until the output and the sink's gate have settled again, up to 225 us after the step.
-     - the four loaded rows at fast_hot, VIN 0.45 V, met in the ``.ci/run`` of commit 4526a2a (1.1992 V, 0.94 mV/uA, 67 us, one overshoot); circuit_capacity (capacity bench) at every corner, printed beside the pump bench's pump_capacity_ua_045 and pump_capacity_ua_050, 1.109 uA against 1.13 uA at fast_hot, VIN 0.45 V, pending with three recorded attempts as its out_of_reach.
+     - the four loaded rows at fast_hot, VIN 0.45 V, met in the ``.ci/run`` of commit 76b9864 (1.1987 V, 1.49 mV/uA, 64 us, one overshoot); circuit_capacity (capacity bench) at every corner, printed beside the pump bench's pump_capacity_ua_045 and pump_capacity_ua_050, 1.119 uA against 1.13 uA at fast_hot, VIN 0.45 V, pending with three recorded attempts as its out_of_reach.
    * - H3
      - Third round: ngspice drops the temperature coefficient of res_xhigh_po, so the clock generator's delays and the divider's current at 0 and 70 C rest on the 25 C value. The kit's model gives tc1 = -1.47e-3 - 5e-7 rs from 25 C, about -2.5e-3/K, twice the coefficient the review quoted, so the poly is 6.7% high at slow_cold and 9.9% low at fast_hot.
      - medium

@@ -35,9 +35,9 @@ The CI corners pair the transistor corner with the usual sense of the passives a
 | trim steps | 0.8 to 1.2% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% | 0.94 to 1.07% |
 | divider current | | 117.7 nA | 87.0 nA | 117.7 nA | 87.0 nA |
 
-Every row above comes from the sixth `make crossings` run (seven jobs), on the cells with the final PMOS of the clock generator in an n-well on the rail. The pump, devices, OTA and trim figures are those of the fifth run to the last digit shown, since their cells and benches did not change. The clock generator's device voltage now includes the rail against each final PMOS gate, which is the largest pair at every crossing.
+Every row above comes from the sixth `make crossings` run (seven jobs, on the cells of commit 76b9864, with the final PMOS of the clock generator in an n-well on the rail). The pump, devices, OTA and trim figures are those of the fifth run to the last digit shown, since their cells and benches did not change. The clock generator's device voltage now includes the rail against each final PMOS gate, which is the largest pair at every crossing.
 
-pump_capacity misses by 0.2% at ff_caphigh_hot. The flying capacitance was sized into a window between this row and pump_open at fast_hot with cap low, which holds with 1% to spare, so the miss is listed in signoff/pending rather than mended by a smaller capacitor. clkgen_boost_swing misses by 0.2% at ff_hot_low_vin. Longer turn latch PMOS (l 1 um in place of 0.5 um, against their leakage at 70 C) gave the same swing in a probe run of the clock generator bench at that crossing, so the swing is lost to the latches' load on the sequencer's timing rather than to leakage, and the miss is listed.
+pump_capacity misses by 0.2% at ff_caphigh_hot. The flying capacitance was sized into a window between this row and pump_open at fast_hot with cap low, which holds with 1% to spare, so the miss is listed in signoff/pending rather than mended by a smaller capacitor. clkgen_boost_swing misses by 0.2% at ff_hot_low_vin. Longer turn latch PMOS (l 1 um in place of 0.5 um, against their leakage at 70 C) gave the same swing as at l 0.5 um in a probe run of the clock generator bench at that crossing, on the cells before the turn latches' 3 um clear, so the swing is lost to the latches' load on the sequencer's timing rather than to leakage, and the miss is listed.
 
 The clock generator's power and the loss line are budgeted at tt and VIN 0.5 V only. At the crossings they come to 0.60 to 1.39 uW (clock generator, with the bench's stand-in of the drawn pump) and 0.67 to 1.48 uW (loss line), and they are not judged there.
 
@@ -89,7 +89,7 @@ The stretch case at VIN 0.40 V, which the function bench also runs, here at 1 uA
 
 These come from one `make startup-cases` run on the cells of commit 2afa214; the cell voltages are the source's value at that time, 1 kOhm ahead of the pin. Every case starts, and none waits: in the shadow the output falls to zero while the cell is at 0.25 V, and the generator and the loop start again from whatever state the shadow left them in. On the slow ramp the pump starts only once the cell is at 0.43 V at slow_cold and at 0.45 V at fast_hot, where the leakage of the LVT logic at 70 C holds the start-up doubler's rail lowest. At fast_hot the output passes 1.14 V with the cell at 0.487 V, above the 0.45 V at which the CI corner's startup row steps it. The same ramp at ff, 70 C ending at VIN 0.45 V (ff_hot_low_vin, `signoff sim crossings/crossings.toml ramp_long --corner ff_hot_low_vin --at ramp=3m --at iload=1u`, cells of commit 736aa51) starts with no margin at all: the start-up doubler holds the rail at 0.39 to 0.46 V, below 1.1 VIN, until the cell is at 0.45 V, the output passes 0.1 V at 3.03 ms and 1.14 V at 3.25 ms, and it is still moving 8.75 mV between the last two groups of ten periods when the run ends at 3.3 ms. The leakage of the rail's LVT logic at 70 C is what holds the rail down, and the item stands in signoff/pending as startup_margin_hot.
 
-The turn latches got their 18 fF capacitors (commit ef0fd7f) after the table above was made. A `make startup-cases` run on the cells of commit 2aabed0 (tree of commit cebeb8d) then found the 3 ms ramp locked at slow_cold (VOUT 0.016 mV at 3.1 ms) and at ff_hot_low_vin (16 mV at 3.3 ms), while the shadows started (VOUT 1.1990, 1.1993 and 1.1991 V, settling 90, 158 and 75 us after the cell's return at tt, slow_cold and fast_hot). The turn latch's clear could not carry the 18 fF down at the lowest rail (note "The turn latch's clear at the lowest rail"), and its NMOS are now 3 um wide. On those cells (commit 4526a2a), `signoff sim crossings/crossings.toml ramp_long --corner CORNER --at ramp=3m --at iload=1u --samples 0` at slow_cold passes 0.1 V at 2.89 ms with the cell at 0.434 V and 1.14 V at 3.03 ms, and settles at 1.1993 V 78 us after the ramp's end with 3.2% overshoot; at ff_hot_low_vin it passes 0.1 V at 3.02 ms and 1.14 V at 3.25 ms and is still moving 9.64 mV between its last groups when the run ends at 3.3 ms, as before (startup_margin_hot). The 3 ms ramps at tt and fast_hot and the shadows were not run again on these cells.
+The turn latches got their 18 fF capacitors (commit ef0fd7f) after the table above was made. A `make startup-cases` run on the cells of commit 2aabed0 (tree of commit cebeb8d) then found the 3 ms ramp locked at slow_cold (VOUT 0.016 mV at 3.1 ms) and at ff_hot_low_vin (16 mV at 3.3 ms), while the shadows started (VOUT 1.1990, 1.1993 and 1.1991 V, settling 90, 158 and 75 us after the cell's return at tt, slow_cold and fast_hot). The turn latch's clear could not carry the 18 fF down at the lowest rail (note "The turn latch's clear at the lowest rail"), and its NMOS are now 3 um wide. On those cells (commit 4526a2a), `signoff sim crossings/crossings.toml ramp_long --corner CORNER --at ramp=3m --at iload=1u --samples 0` at slow_cold passes 0.1 V at 2.89 ms with the cell at 0.434 V and 1.14 V at 3.03 ms, and settles at 1.1993 V 78 us after the ramp's end with 3.2% overshoot; at ff_hot_low_vin it passes 0.1 V at 3.02 ms and 1.14 V at 3.25 ms and is still moving 9.64 mV between its last groups when the run ends at 3.3 ms, as before (startup_margin_hot). The 3 ms ramps at tt and fast_hot and the shadows were not run again on these cells. With the final PMOS wells on the rail, the same ramp at ff_hot_low_vin passes 0.1 V at 3.02 ms and 1.14 V at 3.24 ms and is still moving 9.98 mV between its last groups at 3.3 ms; the other 3 ms ramps and the shadows were not run on those cells.
 
 ## Poly temperature coefficient
 

@@ -74,7 +74,7 @@ The trim changes VOUT by about +1.0% a code, rising with the code. Code 0 gives 
 
 A row that names VIN levels runs each of them at the corner's process, passives and temperature. The drawn pump core has its own configuration (signoff/wk_pump.toml), whose slow and fast corners take the low MIM corner, where the pump is weakest: slow_cold_cap_low (ss, low passives, 0 C, 0.45 V) and fast_hot_cap_low (ff, low passives, 70 C, 0.6 V).
 
-Every figure in the tables below, except the crossings and the plots, comes from the `.ci/run` of commit 4526a2a on a clean clone, which ran `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` through `make test`, at the corner of each column. The Bench column names the deck under benches/ that made the figure. The whole-circuit benches (function, ramp, startup, load, refstep, capacity and peak) simulate the drawn pump core on its extracted netlist beside the schematics of the PNP, the clock generator, the OTA and the divider, at trtol 3 with the KLU solver (note "Turn latches flipped by the time step"). signoff labels such figures "on the schematic", since schematic blocks are present, and the tables below call them "extracted pump". Block figures name their own view. The model rows come from the model bench of the same run (section "Behavioural model"). The function, ramp and startup benches start from zero. The load, refstep, capacity and peak benches start from a written settled state, and the load and refstep benches step only once the output has settled and run on until it has settled again. The waveforms of this run were not kept in the project.
+Every figure in the tables below, except the crossings and the plots, comes from the `.ci/run` of commit 76b9864 on a clean clone, which ran `signoff run signoff/wattkin.toml` and `signoff run signoff/wk_pump.toml` through `make test`, at the corner of each column. The Bench column names the deck under benches/ that made the figure. The whole-circuit benches (function, ramp, startup, load, refstep, capacity and peak) simulate the drawn pump core on its extracted netlist beside the schematics of the PNP, the clock generator, the OTA and the divider, at trtol 3 with the KLU solver (note "Turn latches flipped by the time step"). signoff labels such figures "on the schematic", since schematic blocks are present, and the tables below call them "extracted pump". Block figures name their own view. The model rows come from the model bench of the same run (section "Behavioural model"). The function, ramp and startup benches start from zero. The load, refstep, capacity and peak benches start from a written settled state, and the load and refstep benches step only once the output has settled and run on until it has settled again. The waveforms of this run were not kept in the project.
 
 ## Whole circuit
 
@@ -85,18 +85,18 @@ All whole-circuit figures are from the extracted pump with the other blocks' sch
 | function_tt | power-up, 1 uA, 100 pF, VIN 0.5 V | 1.14 to 1.26 V | 1.1991 V | | | function |
 | function | power-up, 1 uA, 100 pF, corner's VIN | 1.14 to 1.26 V | 1.1991 V | 1.1993 V | 1.1993 V | function |
 | output_noload | no load, VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.1980, 1.1981, 1.1981 V | 1.1987, 1.1990, 1.1989 V | 1.2002, 1.2003, 1.2005 V | load |
-| output_load | 1 uA, VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.1981, 1.1977, 1.1978 V | 1.1976, 1.1977, 1.1976 V | 1.1992, 1.1987, 1.1983 V | load |
-| efficiency | VIN 0.5 V, 1 uA, clock generator and drivers counted | at least 18% | 22.5% | 20.5% | 21.1% | load |
-| load_regulation | 0 to 1 uA, VIN 0.45, 0.5, 0.6 V | at most 30 mV/uA | 0.12, 0.42, 0.27 | 1.12, 1.28, 1.27 | 0.94, 1.63, 2.16 | load |
-| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.1 mV | 8.5 mV | 7.5 mV | load |
-| noload_power | VIN 0.5 V, no load | at most 15 uW | 5.38 uW | | | load |
-| loadstep_settle | 0 to 1 uA, 100 pF, within 2%, VIN 0.45, 0.5, 0.6 V | at most 100 us | 32, 16, 0 us | 21, 0, 0 us | 67, 30, 0 us | load |
+| output_load | 1 uA, VIN 0.45, 0.5, 0.6 V | 1.14 to 1.26 V | 1.1981, 1.1977, 1.1978 V | 1.1976, 1.1977, 1.1979 V | 1.1987, 1.1987, 1.1983 V | load |
+| efficiency | VIN 0.5 V, 1 uA, clock generator and drivers counted | at least 18% | 22.5% | 20.5% | 22.3% | load |
+| load_regulation | 0 to 1 uA, VIN 0.45, 0.5, 0.6 V | at most 30 mV/uA | 0.11, 0.43, 0.28 | 1.10, 1.30, 1.00 | 1.49, 1.69, 2.16 | load |
+| ripple | VIN 0.6 V, 1 uA, 100 pF | at most 20 mV p-p | 8.2 mV | 8.6 mV | 7.7 mV | load |
+| noload_power | VIN 0.5 V, no load | at most 15 uW | 5.37 uW | | | load |
+| loadstep_settle | 0 to 1 uA, 100 pF, within 2%, VIN 0.45, 0.5, 0.6 V | at most 100 us | 32, 16, 0 us | 21, 0, 0 us | 64, 29, 0 us | load |
 | loadstep_overshoots | same | at most 2 | 0, 0, 0 | 0, 0, 0 | 1, 0, 0 | load |
-| startup_settle | VIN step 0 to 0.45 V, 20 pF, no load, within 2% | at most 150 us | 91 us | 109 us | 92 us | startup |
-| startup_overshoot | same | at most 10% | 0.008% | 1.23% | 0.010% | startup |
-| device_voltage | same, largest voltage across a device terminal pair | at most 1.98 V | 1.515 V | 1.502 V | 1.469 V | startup |
-| device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.632 V | startup |
-| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA, overshoot of the clock-period mean | at most 20% | 0.59 to 1.05% | 0.83 to 1.28% | 0.98 to 1.05% | refstep |
+| startup_settle | VIN step 0 to 0.45 V, 20 pF, no load, within 2% | at most 150 us | 91 us | 107 us | 92 us | startup |
+| startup_overshoot | same | at most 10% | 0.008% | 1.27% | 0.008% | startup |
+| device_voltage | same, largest voltage across a device terminal pair | at most 1.98 V | 1.516 V | 1.502 V | 1.470 V | startup |
+| device_voltage_high | VIN step to 0.6 V | at most 1.98 V | | | 1.636 V | startup |
+| stability | 1% reference step, 20 and 100 pF, 0 and 1 uA, overshoot of the clock-period mean | at most 20% | 0.64 to 0.86% | 0.74 to 1.14% | 0.92 to 1.04% | refstep |
 
 The specification states noload_power at the typical corner only. At the load step the settling time is counted from the step to the last clock period outside 2% of the final value, and an overshoot is a change of side of the clock-period mean outside a dead band of 0.2% of the final value. The startup bench at fast_hot steps VIN to 0.45 V, as the row states.
 
@@ -106,17 +106,19 @@ Start-up on ramps of the cell, rows of the project, 1 uA into 100 pF. The ramp b
 |---|---|---|---|---|---|---|
 | ramp_output | settled output after the 300 us ramp | 1.14 to 1.26 V | 1.1991 V | 1.1993 V | 1.1993 V | ramp |
 | ramp_settle | within 2% after the end of the 300 us ramp | at most 250 us | 75 us | 167 us | 52 us | ramp |
-| ramp_fast_settle | within 2% after the end of the 10 us ramp | at most 250 us | 127 us | 188 us | 103 us | function |
+| ramp_fast_settle | within 2% after the end of the 10 us ramp | at most 250 us | 127 us | 189 us | 103 us | function |
 
-The overshoot after the 300 us ramp is 2.4, 3.2 and 2.8% at tt, slow_cold and fast_hot, and after the 10 us ramp 2.3, 3.2 and 2.8%. A slower ramp of 3 ms and a shadow that takes the cell to 0.25 V and back were run outside CI (document "Crossings", section "Start-up cases").
+The overshoot after the 300 us ramp is 2.3, 3.2 and 2.8% at tt, slow_cold and fast_hot, and after the 10 us ramp 2.3, 3.2 and 2.8%. A slower ramp of 3 ms and a shadow that takes the cell to 0.25 V and back were run outside CI (document "Crossings", section "Start-up cases").
 
 The load bench prints the efficiency at every VIN, although only VIN 0.5 V has a row:
 
 | VIN | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 0.45 V | 30.5% | 28.5% | 28.0% |
-| 0.5 V | 22.5% | 20.5% | 21.1% |
-| 0.6 V | 13.8% | 12.5% | 13.3% |
+| 0.45 V | 30.5% | 28.4% | 29.7% |
+| 0.5 V | 22.5% | 20.5% | 22.3% |
+| 0.6 V | 13.8% | 12.5% | 13.9% |
+
+At the crossing of the ff process with high resistors and capacitors at 70 C, VIN 0.5 V, where the pump is strongest and the leakage largest, the load bench gives 18.62% at 1 uA (sixth `make crossings` run, cells of commit 76b9864, extracted pump; document "Crossings", section "Load bench at ff_caphigh_hot").
 
 Noise was not simulated. No bench runs a .noise analysis, so this datasheet gives no noise figure.
 
@@ -130,8 +132,8 @@ The mismatch run is the load bench at tt with ten fixed-seed samples at each of 
 | output_load_mismatch | 1.14 to 1.26 V | 1.1926 to 1.2026 V |
 | budget_divider, FB against a third of VOUT | within 0.75%, 3 sigma | -0.40 to +0.51% |
 | budget_offset, VREF against FB, referred to the output | within 2.0%, 3 sigma | -0.50 to +0.83% |
-| budget_load_regulation, output change from 0 to 1 uA | at most 0.83%, 3 sigma | -0.11 to +0.29% |
-| budget_ripple, half the ripple at 1 uA | at most 0.42%, 3 sigma | 0.16 to 0.34% |
+| budget_load_regulation, output change from 0 to 1 uA | at most 0.83%, 3 sigma | -0.11 to +0.28% |
+| budget_ripple, half the ripple at 1 uA | at most 0.42%, 3 sigma | 0.16 to 0.35% |
 
 The finite-gain share, budget_loop_gain, comes from the behavioural model (section "Behavioural model").
 
@@ -143,20 +145,20 @@ The block rows of the project, from the same run. The pump and loss benches simu
 |---|---|---|---|---|---|---|
 | pump_open | VIN 0.45 V, 1.2 uA, sink off | at least 1.30 V | 1.421 V | 1.472 V | 1.313 V | pump, extracted |
 | pump_capacity | VIN 0.5 V, into 1.2 V, sink off | at most 2.1 uA | 1.881 uA | 2.094 uA | 1.661 uA | pump, extracted |
-| circuit_capacity | whole circuit into 1.2 V, sink off, regulator running, VIN 0.45, 0.5 V | at least 1.13 uA | 1.311, 1.665 uA | 1.428, 1.881 uA | 1.109 uA (not met), 1.421 uA | capacity, extracted pump |
+| circuit_capacity | whole circuit into 1.2 V, sink off, regulator running, VIN 0.45, 0.5 V | at least 1.13 uA | 1.312, 1.666 uA | 1.429, 1.882 uA | 1.119 uA (not met), 1.431 uA | capacity, extracted pump |
 | pump_backward | VIN 0.45 V, phases stopped, VOUT 1.2 V | at most 0.05 uA | 0.0002 uA | 0.00004 uA | 0.0070 uA | pump, extracted |
 | pump_rest_level | VAUX above VOUT at the open point, VIN 0.45 V | at least 0.1 V | 0.194 V | 0.181 V | 0.195 V | pump, extracted |
 | pump_nmos_off | largest VGS of an off recharge NMOS, VIN 0.45 V | at most 0.05 V | 0.023 V | 0.041 V | 0.009 V | pump, extracted |
 | pump_pmos_off | smallest reverse bias of an off transfer PMOS, VIN 0.45 V | at least 0.1 V | 0.157 V | 0.142 V | 0.163 V | pump, extracted |
 | well_multiplication | 0.5 uA of sink current, corner's VIN | at least 1.5 | 2.77 | 2.79 | 2.69 | pump, extracted |
 | well_multiplication_high | 1.5 uA of sink current, corner's VIN | at least 1.5 | 2.88 | 2.74 | 2.87 | pump, extracted |
-| loss_line | VIN 0.5 V, output held at 1.2 V, sink off | at most 0.85 uW | 0.835 uW | | | loss, extracted |
+| loss_line | VIN 0.5 V, output held at 1.2 V, sink off | at most 0.85 uW | 0.828 uW | | | loss, extracted |
 | sink_strength | gate 0.8 V, drain 0.7 V | at least 2.7 uA | 29.8 uA | 26.4 uA | 32.7 uA | devices, kit devices |
-| clkgen_boost_swing | smallest B or BN swing over VIN | at least 1.8 | 1.888 | 1.873 | 1.810 | clkgen, schematic |
-| clkgen_boost_margin | smallest gap between a B edge and its phase's edges | at least 5 ns | 29.56 ns | 26.84 ns | 15.97 ns | clkgen, schematic |
-| clkgen_dead_time | smaller gap between the phases | at least 5 ns | 17.08 ns | 43.38 ns | 10.12 ns | clkgen, schematic |
-| clkgen_device_voltage | largest voltage across a device | at most 1.98 V | 0.982 V | 0.934 V | 1.164 V | clkgen, schematic |
-| clkgen_power | VIN 0.5 V, charge into the flying capacitors excluded | at most 0.5 uW | 0.754 uW, pending | | | clkgen, schematic |
+| clkgen_boost_swing | smallest B or BN swing over VIN | at least 1.8 | 1.890 | 1.872 | 1.812 | clkgen, schematic |
+| clkgen_boost_margin | smallest gap between a B edge and its phase's edges | at least 5 ns | 29.54 ns | 27.20 ns | 16.00 ns | clkgen, schematic |
+| clkgen_dead_time | smaller gap between the phases | at least 5 ns | 17.06 ns | 43.10 ns | 10.13 ns | clkgen, schematic |
+| clkgen_device_voltage | largest voltage across a device | at most 1.98 V | 1.291 V | 1.165 V | 1.420 V | clkgen, schematic |
+| clkgen_power | VIN 0.5 V, charge into the flying capacitors excluded | at most 0.5 uW | 0.726 uW, pending | | | clkgen, schematic |
 | ota_gain | OUT at the sink's gate for 1 uA | at least 50 dB | 53.6 dB | 54.1 dB | 52.0 dB | ota, schematic |
 | ota_supply | released, tail and bias, from VOUT | at most 100 nA | 44.9 nA | 44.1 nA | 44.9 nA | ota, schematic |
 | ota_tail_headroom | VOUT 1.14 V | at least 0.1 V | 0.238 V | 0.132 V | 0.369 V | ota, schematic |
@@ -164,7 +166,7 @@ The block rows of the project, from the same run. The pump and loss benches simu
 | trim_step_min | smallest step between neighbouring codes | at least 0.8% | 0.945% | 0.945% | 0.944% | trim, schematic |
 | trim_step_max | largest step between neighbouring codes | at most 1.2% | 1.067% | 1.067% | 1.066% | trim, schematic |
 
-The capacity bench prints the pump's share beside the load's: the pump gives 1.455, 1.559 and 1.272 uA into 1.2 V at VIN 0.45 V in the circuit, against 1.517, 1.672 and 1.341 uA on the pump bench, and the regulator takes 0.145, 0.131 and 0.162 uA (tt, slow_cold, fast_hot).
+The capacity bench prints the pump's share beside the load's: the pump gives 1.456, 1.560 and 1.282 uA into 1.2 V at VIN 0.45 V in the circuit, against 1.517, 1.672 and 1.341 uA on the pump bench, and the regulator takes 0.145, 0.131 and 0.162 uA (tt, slow_cold, fast_hot).
 
 The drawn pump core's own configuration, `signoff run signoff/wk_pump.toml` in the same `.ci/run`, runs the pump bench on the extracted core, which the bench completes with the schematic PNP beside it, outside LVS, at VIN 0.45 V:
 
@@ -180,10 +182,10 @@ A real-number SystemVerilog model of the pump's slow- and fast-switching limits,
 
 | Row | Compares | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| model_agreement | model output against the whole circuit, VIN 0.5 V, 1 uA | at most 15 mV | 1.66 mV | 1.24 mV | 0.87 mV |
+| model_agreement | model output against the whole circuit, VIN 0.5 V, 1 uA | at most 15 mV | 1.65 mV | 1.24 mV | 0.85 mV |
 | budget_loop_gain | finite loop gain error from the closed-loop gain expression, worst over VIN 0.45 to 0.6 V and 0 to 1 uA | at most 1.0% | 0.137% | 0.096% | 0.310% |
 | model_open_agreement | open-loop model against the pump bench, VIN 0.45 V, 1.2 uA | at most 50 mV (project) | 0.34 mV | 32.8 mV | 1.79 mV |
-| model_efficiency_agreement | model efficiency less the whole circuit's, VIN 0.5 V, 1 uA | -3 to +3 points (project) | -0.79 | -0.60 | -0.79 |
+| model_efficiency_agreement | model efficiency less the whole circuit's, VIN 0.5 V, 1 uA | -3 to +3 points (project) | -0.79 | -0.60 | -0.76 |
 | pump_output_resistance | R_OUT from the pump bench | 0.619 to 0.792 MOhm (project) | 0.691 | 0.621 | 0.783 |
 
 The model's efficiency map over VIN and load at each corner (the `make efficiency-map` run of commit 4b1090c, model):
@@ -196,14 +198,14 @@ Its highest points lie at the edge of the pump's capacity, where the sink is alm
 
 | Row | Condition | Goal | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
-| stretch_low_vin | power-up, VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V | 1.1990 V | 0.00001 V, does not start | 0.0002 V, does not start | function |
+| stretch_low_vin | power-up, VIN 0.40 V, 0.5 uA | 1.14 to 1.26 V | 1.1989 V | 0.00001 V, does not start | 0.0002 V, does not start | function |
 | stretch_peak_efficiency | the map's best tt point with the loop in hand: VIN 0.49 V, 1.4 uA | at least 40% | 33.5% | | | peak |
 
 Both goals are missed, and both stand on signoff/pending. The peak point is the one that `make efficiency-map` wrote into benches/peak_points.sp.
 
 ## Plots
 
-The plots are drawn by doc/plots.py from the run folder of the `signoff run signoff/wattkin.toml` of the `.ci/run` of commit 2aabed0 (extracted pump with schematic blocks), whose cells differ from the final ones only in the turn latches' clear (0.42 um); they were not redrawn from the run of commit 4526a2a, whose figures in the tables above differ from that run's by a few tenths of a mV at the settled points. The first two take the load bench's settled figures at no load and at 1 uA. The VOUT axis spans a few mV, well inside the 1.14 to 1.26 V window.
+The plots are drawn by doc/plots.py from the run folder of the `signoff run signoff/wattkin.toml` of the `.ci/run` of commit 76b9864 (extracted pump with schematic blocks), the run of the tables above. The first two take the load bench's settled figures at no load and at 1 uA. The VOUT axis spans a few mV, well inside the 1.14 to 1.26 V window.
 
 ![Output against load](output_load.png)
 
@@ -213,7 +215,7 @@ The power-up is the function bench at each corner. VIN ramps from 0 to the corne
 
 ![Power-up](powerup.png)
 
-The load step is the load bench, 0 to 1 uA into 100 pF once the output has settled, as clock-period means of VOUT. At fast_hot, VIN 0.45 V, where the pump has least to spare, the output falls to 1.149 V, is back within 2% after 67 us, swings once past its final value and settles at 1.1992 V by the end of the run.
+The load step is the load bench, 0 to 1 uA into 100 pF once the output has settled, as clock-period means of VOUT. At fast_hot, VIN 0.45 V, where the pump has least to spare, the output falls to 1.149 V, is back within 2% after 64 us, swings once past its final value and settles at 1.1987 V by the end of the run.
 
 ![Load step](loadstep.png)
 
@@ -227,9 +229,9 @@ Every locked row is met at tt, slow_cold and fast_hot, and the mismatch run meet
 
 | Item | Figure |
 |---|---|
-| circuit_capacity | 1.109 uA at fast_hot, VIN 0.45 V against 1.13 uA: the pump gives 1.272 uA in the circuit against 1.341 uA on the pump bench, two thirds of the loss being its own phase charge and the clock generator's current through the cell's 1 kOhm. Three attempts are recorded and listed as the row's out_of_reach. The four loaded rows there are met with the 0.11 uA of shunt that is left. |
-| clkgen_power | 0.754 uW at tt against 0.5 uW, since the bench's boost stand-in carries the drawn pump's gate capacitors. The loss line, which holds the same boost charge, is 0.835 uW against 0.85 uW. |
-| crossings | pump_capacity is 2.104 uA against 2.1 uA at ff, cap high, 70 C, VIN 0.5 V, and clkgen_boost_swing 1.793 against 1.8 at ff, 70 C, VIN 0.45 V. Every other block row and the six function crossings are met. These come from the fifth `make crossings` run, outside CI, on the cells of commit 2aabed0; the clock generator's crossings and the function crossings were not run again after the turn latches' clear went to 3 um (document "Crossings"). |
+| circuit_capacity | 1.119 uA at fast_hot, VIN 0.45 V against 1.13 uA: the pump gives 1.282 uA in the circuit against 1.341 uA on the pump bench, two thirds of the loss being its own phase charge and the clock generator's current through the cell's 1 kOhm. Three attempts are recorded and listed as the row's out_of_reach. The four loaded rows there are met with the shunt that is left. |
+| clkgen_power | 0.726 uW at tt against 0.5 uW, since the bench's boost stand-in carries the drawn pump's gate capacitors. The loss line, which holds the same boost charge, is 0.828 uW against 0.85 uW. |
+| crossings | pump_capacity is 2.104 uA against 2.1 uA at ff, cap high, 70 C, VIN 0.5 V, and clkgen_boost_swing 1.797 against 1.8 at ff, 70 C, VIN 0.45 V. Every other block row, the load bench at ff, cap high, 70 C and the six function crossings are met. These come from the sixth `make crossings` run, outside CI, on the cells of commit 76b9864 (document "Crossings"). |
 | startup_margin_hot | On a 3 ms ramp of the cell to VIN 0.45 V at ff, 70 C, the pump starts only as the cell reaches 0.45 V, and the output is still moving at the end of the run (document "Crossings", section "Start-up cases"). |
 | clkgen_bench_load | The clock generator bench does not reproduce the pump's load on the rail during start-up. The function, startup and ramp benches cover it. |
 | stretch_low_vin, stretch_peak_efficiency | See section "Goals beyond the specification". |

@@ -80,30 +80,30 @@ The MIM capacitors add up to about 8000 um2, most of it the main doubler. The NM
 
 ## Measured
 
-The figures below come from the `.ci/run` of commit 4526a2a on a clean clone, from its `signoff run signoff/wattkin.toml`. The clkgen bench runs the schematic of the clock generator from VIN ramping from 0 over 10 us, at the corner of each column, and measures the last whole period, 59 to 60 us. It loads the B and BN lines as the drawn pump does: the pump's boost capacitors onto their gate nodes, the top level's 30 fF a line, and the extracted pump's wiring to ground and between the lines. Each flying capacitor stand-in is held at 2 VIN through 100 kOhm only while B1 or B2 is up. Ratios to VIN use the VIN at the pin.
+The figures below come from the `.ci/run` of commit 76b9864 on a clean clone, from its `signoff run signoff/wattkin.toml`. The clkgen bench runs the schematic of the clock generator from VIN ramping from 0 over 10 us, at the corner of each column, and measures the last whole period, 59 to 60 us. It loads the B and BN lines as the drawn pump does: the pump's boost capacitors onto their gate nodes, the top level's 30 fF a line, and the extracted pump's wiring to ground and between the lines. Each flying capacitor stand-in is held at 2 VIN through 100 kOhm only while B1 or B2 is up. Ratios to VIN use the VIN at the pin.
 
 | Row or figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| clkgen_boost_swing, smallest B or BN swing over VIN | at least 1.8 | 1.888 | 1.873 | 1.810 |
-| clkgen_boost_margin | at least 5 ns | 29.56 ns | 26.84 ns | 15.97 ns |
-| clkgen_dead_time | at least 5 ns | 17.08 ns | 43.38 ns | 10.12 ns |
-| clkgen_device_voltage | at most 1.98 V | 0.982 V | 0.934 V | 1.164 V |
-| clkgen_power, VIN 0.5 V | at most 0.5 uW | 0.754 uW, not met | | |
-| power at the corner's VIN, no row | | | 0.629 uW | 2.36 uW |
-| rail | | 0.909 V | 0.802 V | 1.045 V |
-| lowest final NMOS gate over VIN | | 1.76 | 1.73 | 1.69 |
-| P1 rise and fall, 10 to 90% | | 0.72 ns, 0.89 ns | 1.23 ns, 1.68 ns | 0.60 ns, 0.66 ns |
-| B1 rise and fall, 10 to 90% | | 20.3 ns, 15.2 ns | 37.8 ns, 31.7 ns | 13.6 ns, 9.5 ns |
+| clkgen_boost_swing, smallest B or BN swing over VIN | at least 1.8 | 1.890 | 1.872 | 1.812 |
+| clkgen_boost_margin | at least 5 ns | 29.54 ns | 27.20 ns | 16.00 ns |
+| clkgen_dead_time | at least 5 ns | 17.06 ns | 43.10 ns | 10.13 ns |
+| clkgen_device_voltage, the rail against a final PMOS gate | at most 1.98 V | 1.291 V | 1.165 V | 1.420 V |
+| clkgen_power, VIN 0.5 V | at most 0.5 uW | 0.726 uW, not met | | |
+| power at the corner's VIN, no row | | | 0.626 uW | 1.88 uW |
+| rail | | 0.911 V | 0.803 V | 1.048 V |
+| lowest final NMOS gate over VIN | | 1.76 | 1.73 | 1.70 |
+| P1 rise and fall, 10 to 90% | | 0.66 ns, 0.90 ns | 1.18 ns, 1.67 ns | 0.53 ns, 0.65 ns |
+| B1 rise and fall, 10 to 90% | | 20.1 ns, 15.2 ns | 37.4 ns, 31.6 ns | 13.5 ns, 9.4 ns |
 | B1 high | | 406 ns | 313 ns | 449 ns |
-| first B1 pulse above 1.5 VIN, from the start of the ramp | | 13.1 us | 41.3 us | 11.1 us |
+| first B1 pulse above 1.5 VIN, from the start of the ramp | | 13.1 us | 41.5 us | 11.1 us |
 
-The tightest margins are the bench's b1n_fall_margin_ns and b2n_fall_margin_ns at fast_hot (15.97 ns); the run of commit 2aabed0, which measured 39 to 40 us with the turn latches' clear at 0.42 um, gave 10.84 ns there for B1N's return to the rail before P1 falls. The planted fault short_hold_poly, the phase 1 hold poly at a tenth of its length, is caught by clkgen_boost_margin (figures in the README's fault list). The planted fault window_without_turn, both B windows opened without their turn, is caught by ramp_output on the whole circuit. The 18 fF on each turn node stays: without it a turn was lost in passing at tt, VIN 0.6 V, even at trtol 3, and its clear's NMOS are 3 um so that it clears within the half period at the lowest rail (note "The turn latch's clear at the lowest rail").
+The tightest margins are the bench's b1n_fall_margin_ns and b2n_fall_margin_ns at fast_hot (16.00 ns); the run of commit 2aabed0, which measured 39 to 40 us with the turn latches' clear at 0.42 um, gave 10.84 ns there for B1N's return to the rail before P1 falls. The planted fault short_hold_poly, the phase 1 hold poly at a tenth of its length, is caught by clkgen_boost_margin (figures in the README's fault list). The planted fault window_without_turn, both B windows opened without their turn, is caught by ramp_output on the whole circuit. The 18 fF on each turn node stays: without it a turn was lost in passing at tt, VIN 0.6 V, even at trtol 3, and its clear's NMOS are 3 um so that it clears within the half period at the lowest rail (note "The turn latch's clear at the lowest rail").
 
-The start-up figure of this bench does not prove that the whole circuit starts. The bench starts the generator without the pump's kick transfer, at 41.3 us at slow_cold since the clear is 3 um (33.5 us before, which is why the bench now runs 60 us), so the function, ramp and startup benches at slow_cold are the test of start-up (datasheet "Wattkin regulated charge pump", section "Whole circuit").
+The start-up figure of this bench does not prove that the whole circuit starts. The bench starts the generator without the pump's kick transfer, at 41.5 us at slow_cold since the clear is 3 um (33.5 us before, which is why the bench now runs 60 us), so the function, ramp and startup benches at slow_cold are the test of start-up (datasheet "Wattkin regulated charge pump", section "Whole circuit").
 
 ## Not met
 
-- clkgen_power is 0.754 uW at tt against the specification's 0.5 uW (signoff/pending). The bench's B lines carry the drawn pump's boost capacitors, wiring and coupling, 120 to 170 fF a line, and the B line drivers take most of the rail's 0.7 uA. The generator met the row at 0.487 uW on the bench's earlier, lighter stand-in. Three changes were tried, and the longer share is kept (note "Clock generator power", section "Longer share on the drawn pump's load"). The loss line, which carries the same boost charge through the extracted pump, is met at 0.815 uW against 0.85 uW.
+- clkgen_power is 0.726 uW at tt against the specification's 0.5 uW (signoff/pending). The bench's B lines carry the drawn pump's boost capacitors, wiring and coupling, 120 to 170 fF a line, and the B line drivers take most of the rail's 0.7 uA. The generator met the row at 0.487 uW on the bench's earlier, lighter stand-in. Three changes were tried, and the longer share is kept (note "Clock generator power", section "Longer share on the drawn pump's load"). The loss line, which carries the same boost charge through the extracted pump, is met at 0.828 uW against 0.85 uW.
 - The clkgen bench does not reproduce the pump's load on the rail during start-up (signoff/pending, clkgen_bench_load).
 - At VIN 0.40 V and 0.5 uA the whole circuit does not start at slow_cold or fast_hot (signoff/pending, stretch_low_vin). That row is a goal beyond the specification.
-- The power at fast_hot, 2.31 uW at VIN 0.6 V, is mostly leakage of the final PMOS, which rests at VSG = 0, and of the logic on the rail. No row limits it, and the efficiency at fast_hot carries it.
+- The power at fast_hot, 1.88 uW at VIN 0.6 V, is mostly leakage of the logic on the rail and of the final PMOS, which rest at VSG = 0. No row limits it, and the efficiency at fast_hot and at the crossing ff, high capacitors, 70 C carries it.

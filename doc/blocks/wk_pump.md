@@ -61,7 +61,7 @@ The core is drawn with the klayout.db script layout/wk_pump.py, in four rows of 
 
 ## Measured
 
-The figures below come from the `.ci/run` of commit 4526a2a on a clean clone. The upper table is from its `signoff run signoff/wattkin.toml`, at the corner of each column. The pump and loss benches simulate the extracted core with the schematic PNP beside it (signoff labels them "on the schematic", since wk_pnp has no layout), and the devices bench simulates the kit's devices alone. Figures named "at the corner's VIN" are at 0.5, 0.45 and 0.6 V.
+The figures below come from the `.ci/run` of commit 76b9864 on a clean clone. The upper table is from its `signoff run signoff/wattkin.toml`, at the corner of each column. The pump and loss benches simulate the extracted core with the schematic PNP beside it (signoff labels them "on the schematic", since wk_pnp has no layout), and the devices bench simulates the kit's devices alone. Figures named "at the corner's VIN" are at 0.5, 0.45 and 0.6 V.
 
 | Row or figure | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The figures below come from the `.ci/run` of commit 4526a2a on a clean clone. Th
 | well_multiplication, 0.5 uA of sink current, corner's VIN | pump | at least 1.5 | 2.77 | 2.79 | 2.69 |
 | well_multiplication_high, 1.5 uA, corner's VIN | pump | at least 1.5 | 2.88 | 2.74 | 2.87 |
 | sink_strength, gate 0.8 V, drain 0.7 V | devices | at least 2.7 uA | 29.8 uA | 26.4 uA | 32.7 uA |
-| loss_line, VIN 0.5 V | loss | at most 0.85 uW | 0.835 uW | | |
+| loss_line, VIN 0.5 V | loss | at most 0.85 uW | 0.828 uW | | |
 | r_out_mohm, corner's VIN | pump | | 0.686 MOhm | 0.560 MOhm | 0.779 MOhm |
 | pump current into 1.2 V at VIN 0.45 V, sink off | pump | | 1.517 uA | 1.672 uA | 1.341 uA |
 | nmos_drive_v, recharge gate drive | pump | | 0.692 V | 0.708 V | 0.672 V |
@@ -92,4 +92,4 @@ The drawn core has its own configuration, which lists wk_pump alone; its pump be
 ## Not met
 
 - At the crossing ff, cap high, 70 C, VIN 0.5 V, pump_capacity is 2.104 uA against 2.1 uA (`make crossings`, extracted pump, document "Crossings", section "Block benches"). pump_open at fast_hot with cap low has 1% to spare, so a smaller capacitor would move the miss to the other end of the window.
-- In the whole circuit the pump gives 1.273 uA into 1.2 V at fast_hot, VIN 0.45 V, against 1.341 uA on this bench, so circuit_capacity leaves 1.109 uA for a load against 1.13 uA (1.110 uA in the run of commit 2aabed0) (signoff/pending, note "Pump capacity in the whole circuit"). Two thirds of the loss is the pump's phase charge and the clock generator's current through the cell's 1 kOhm, which this bench's phase sources skip. The four loaded rows at that point are met with the 0.11 uA of shunt that is left.
+- In the whole circuit the pump gives 1.282 uA into 1.2 V at fast_hot, VIN 0.45 V, against 1.341 uA on this bench, so circuit_capacity leaves 1.119 uA for a load against 1.13 uA in the `.ci/run` of commit 76b9864 (signoff/pending, note "Pump capacity in the whole circuit"). Two thirds of the loss is the pump's phase charge and the clock generator's current through the cell's 1 kOhm, which this bench's phase sources skip. The four loaded rows at that point are met with the shunt that is left.

@@ -45,21 +45,21 @@ Each figure is circuit_load_ua at fast_hot, VIN 0.45 V, from `signoff sim signof
 | the same with the n-well of the clock generator's eight final PMOS fingers on the rail in place of VIN, which cuts their leakage at VSG = 0 from 0.83 to 0.25 uA | 1.120 uA | no |
 | the same with the final PMOS gate keepers 4 um long in place of 1 um | 1.119 uA | no |
 
-With the n-well on the rail the body effect weakens the final PMOS at ss. In the clock generator bench at the crossing ss with low capacitors, 0 C, VIN 0.45 V, P1 then sags to 0.396 V (89% of VIN) while B1 is up, against 0.405 V with the well on VIN, and the bench reads the sag as the fall of P1, which gives a boost margin of -398 ns. That change was therefore not kept.
+With the n-well on the rail the body effect weakens the final PMOS at ss. In the clock generator bench at the crossing ss with low capacitors, 0 C, VIN 0.45 V, P1 then sags to 0.396 V (89% of VIN) while B1 is up, against 0.405 V with the well on VIN, and the bench reads the sag as the fall of P1, which gives a boost margin of -398 ns. That change was therefore not kept. The wells went on the rail later with 14 um of final PMOS and larger coupling capacitors, for the efficiency at ff, 70 C with high capacitors, and circuit_capacity at fast_hot, VIN 0.45 V is now 1.119 uA (note "Final PMOS leakage at ff, 70 C with high capacitors").
 
 The pump's capacitance cannot grow, because pump_capacity on the pump bench (2.094 uA against 2.1 uA at slow_cold, VIN 0.5 V) binds it, and the divider's 100 nA is the specification's. With the clock generator's own current and its phase offsets removed as well, the fast_hot figure would rise by at most about 2.3%. circuit_capacity therefore stays on signoff/pending, with these three attempts as its out_of_reach records. The load step at fast_hot, VIN 0.45 V settles with the 0.11 uA of shunt that is left, once the load bench runs long enough for the loop's slow swing (note "Slow recovery from the load step at fast_hot, VIN 0.45 V").
 
 ## Final figures
 
-In the `.ci/run` of commit 2aabed0 on a clean clone, whose whole-circuit benches run at trtol 3 with KLU (note "Turn latches flipped by the time step"), the capacity bench gives the figures below (extracted pump core, other blocks as schematics). The pump bench's figures at VIN 0.45 V are from the same run.
+In the `.ci/run` of commit 76b9864 on a clean clone, with the final PMOS of the clock generator in an n-well on the rail, the capacity bench gives the figures below (extracted pump core, other blocks as schematics). The pump bench's figures are from the same run.
 
 | Corner | VIN | Pump bench | Pump in the circuit | Regulator | Left for a load |
 |---|---|---|---|---|---|
-| tt | 0.45 V | 1.517 uA | 1.457 uA | 0.145 uA | 1.312 uA |
+| tt | 0.45 V | 1.517 uA | 1.456 uA | 0.145 uA | 1.312 uA |
 | tt | 0.5 V | 1.881 uA | 1.811 uA | 0.145 uA | 1.666 uA |
-| slow_cold | 0.45 V | 1.672 uA | 1.575 uA | 0.131 uA | 1.444 uA |
-| slow_cold | 0.5 V | 2.094 uA | 2.015 uA | 0.131 uA | 1.884 uA |
-| fast_hot | 0.45 V | 1.341 uA | 1.273 uA | 0.162 uA | 1.110 uA |
-| fast_hot | 0.5 V | 1.661 uA | 1.585 uA | 0.162 uA | 1.422 uA |
+| slow_cold | 0.45 V | 1.672 uA | 1.560 uA | 0.131 uA | 1.429 uA |
+| slow_cold | 0.5 V | 2.094 uA | 2.013 uA | 0.131 uA | 1.882 uA |
+| fast_hot | 0.45 V | 1.341 uA | 1.282 uA | 0.162 uA | 1.119 uA |
+| fast_hot | 0.5 V | 1.661 uA | 1.593 uA | 0.162 uA | 1.431 uA |
 
-circuit_capacity misses only at fast_hot, VIN 0.45 V, by 20 nA. In the same run the load bench at that point settles after the load step in 67 us with one overshoot, 1.1992 V at 1 uA and 0.99 mV/uA.
+circuit_capacity misses only at fast_hot, VIN 0.45 V, by 11 nA. In the same run the load bench at that point settles after the load step in 64 us with one overshoot, 1.1987 V at 1 uA and 1.49 mV/uA.
