@@ -85,12 +85,12 @@ xndown_bar1 down_bar1 down1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as
 
 * phase 1 final driver
 * the coupling capacitor is about eight times the pmos gate, so the gate swings from VIN to
-* about 0.8 VIN below ground and the pmos gets 1.6 to 1.8 VIN of drive
+* 0.6 to 0.8 VIN below ground and the pmos gets 1.6 to 1.8 VIN of drive
 xccouple1 up_gate1 kick1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xpkeep1 up_gate1 up_gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * n-well on the rail: with it on VIN the lvt device leaks about 0.1 uA/um at VSG = 0, ff, 70 C,
 * and the reverse bias cuts that to a quarter. 14 um keeps the phase above 90% of VIN under the
-* pump's load at ss, 0 C.
+* pump's load at ss, 0 C with low capacitors.
 xpfinal1_0 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
 xpfinal1_1 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
 xpfinal1_2 P1 up_gate1 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
@@ -204,12 +204,12 @@ xndown_bar2 down_bar2 down2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as
 
 * phase 2 final driver
 * the coupling capacitor is about eight times the pmos gate, so the gate swings from VIN to
-* about 0.8 VIN below ground and the pmos gets 1.6 to 1.8 VIN of drive
+* 0.6 to 0.8 VIN below ground and the pmos gets 1.6 to 1.8 VIN of drive
 xccouple2 up_gate2 kick2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xpkeep2 up_gate2 up_gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * n-well on the rail: with it on VIN the lvt device leaks about 0.1 uA/um at VSG = 0, ff, 70 C,
 * and the reverse bias cuts that to a quarter. 14 um keeps the phase above 90% of VIN under the
-* pump's load at ss, 0 C.
+* pump's load at ss, 0 C with low capacitors.
 xpfinal2_0 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
 xpfinal2_1 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58
 xpfinal2_2 P2 up_gate2 VIN rail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 as=1.015 ad=1.015 ps=7.58 pd=7.58

@@ -116,7 +116,7 @@ Blocks (the pump extracted, the others schematic; circuit_capacity is the whole 
 
 In the `signoff run signoff/wk_pump.toml` of the same `.ci/run`, which ends SIGNOFF PASS, the drawn pump core has no DRC violation, matches LVS in 66 devices and 13 ports, carries 932.9 fF of extracted wiring and covers 23747 um2, and its planted fault sink_drain_off_nw4 is caught by LVS. Its row pump_headroom gives 1.421, 1.305 and 1.313 V against 1.26 V at tt, slow_cold_cap_low and fast_hot_cap_low on the extracted netlist, with the schematic PNP included by the pump bench beside it, outside LVS. doc/wk_pump_layout.png shows the core.
 
-The crossings of process, passives, supply and temperature are in doc/crossings.md. The sixth `make crossings` run, on the cells of commit 76b9864, includes the load bench at ff, high passives, 70 C, VIN 0.5 V, where the strongest pump meets the largest leakage: the efficiency there is 18.62%, and every other row of that bench is met. The 3 ms cell ramp at ff, 70 C, VIN 0.45 V was run on the same cells, and the one at slow_cold on the cells of commit 4526a2a.
+The crossings of process, passives, supply and temperature are in doc/crossings.md. The sixth `make crossings` run, on the cells of commit 76b9864, includes the load bench (extracted pump with the schematic blocks) at ff, high passives, 70 C, VIN 0.5 V, where the strongest pump meets the largest leakage: the efficiency there is 18.62%, and every other row of that bench is met. The 3 ms cell ramp at ff, 70 C, VIN 0.45 V was run on the same cells, and the one at slow_cold on the cells of commit 4526a2a.
 
 ## Status
 

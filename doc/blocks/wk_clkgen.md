@@ -14,7 +14,7 @@ wk_clkgen turns the 1 MHz clock at VIN swing into the pump's two non-overlapping
 
 Two doublers feed the rail. A small cross-coupled doubler on CLK and its complement starts it from VIN, since every gate in it sees only VIN. Once the phases swing, a doubler on P1 and P2 carries the load. Its clamps take their gates from small capacitors kicked by the other phase's pull-up signal, so they have most of a rail swing of drive. Each of its flying nodes has two transfers into the rail: one gated by the phase's BN line, which conducts only inside the B window, and a minimum one gated by the phase's kick node, which conducts whenever the final PMOS holds the phase up and so lifts the rail during start-up before any B window opens (design review, row S3).
 
-The clock enters the rail domain through a level shifter whose pull-up is sourced from the start-up doubler's node start2, so it works while the rail is still low. Each phase is requested by the clock and released only once the other phase's final NMOS gate is high, through 150 um of poly. The dead time thus comes from feedback between the phases, since a dead time made of gate delays spreads by two decades between the corners (design review, row R7). The final NMOS gate swings the whole rail. The final PMOS gate is a coupled node that rests at VIN and is kicked about 0.8 VIN below ground while its phase is high. The final PMOS sit in an n-well on the rail, whose reverse bias cuts their leakage at VSG = 0, since at ff, 70 C the low phase's PMOS would otherwise pass about 1.2 uA from VIN to ground (note "Final PMOS leakage at ff, 70 C with high capacitors").
+The clock enters the rail domain through a level shifter whose pull-up is sourced from the start-up doubler's node start2, so it works while the rail is still low. Each phase is requested by the clock and released only once the other phase's final NMOS gate is high, through 150 um of poly. The dead time thus comes from feedback between the phases, since a dead time made of gate delays spreads by two decades between the corners (design review, row R7). The final NMOS gate swings the whole rail. The final PMOS gate is a coupled node that rests at VIN and is kicked 0.6 to 0.8 VIN below ground while its phase is high. The final PMOS sit in an n-well on the rail, whose reverse bias cuts their leakage at VSG = 0, since at ff, 70 C the low phase's PMOS would otherwise pass about 1.2 uA from VIN to ground (note "Final PMOS leakage at ff, 70 C with high capacitors").
 
 A B window opens once a sense NMOS with the phase on its gate has discharged its node through 250 um of poly, so B rises after the phase. The window closes with the clock request, and the phase is held up until its B line has fallen, through 300 um of poly. At each B edge, B and BN first share their charge through a PMOS for about 10 ns, set by 300 um of poly in the late branch, and the drivers then finish the edge.
 

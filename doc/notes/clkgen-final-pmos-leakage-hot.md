@@ -31,8 +31,10 @@ leakage from 98 to 22 nA/um, and also the on-current at ss, 0 C (VSG 0.68 V) to 
 Done alone, as in the attempt of the note "Pump capacity in the whole circuit", the phase sagged
 below 90% of VIN under the pump's load at the crossing ss_caplow_cold. Each phase now has 14 um
 (four fingers of 3.5 um), and its coupling capacitor is 14 x 14 um in place of 10 x 10, so the
-gate swings further below ground and the PMOS has 1.6 to 1.8 VIN of drive. Clock generator bench,
-schematic, `signoff sim` at each corner:
+gate swings further below ground: to -0.35, -0.37 and -0.37 V at slow_cold, tt and fast_hot,
+which is 1.6 to 1.8 VIN of drive (probe copies of the clock generator bench's run decks that
+measure up_gate1 from 59 to 60 us, schematic). Clock generator bench, schematic, `signoff sim`
+at each corner, the variants on copies of the tree with only the clock generator edited:
 
 | Final PMOS | boost margin, ss_caplow_cold | power, tt | power, ff_caphigh_hot | boost swing, ff_hot_low_vin |
 |---|---|---|---|---|
@@ -42,7 +44,8 @@ schematic, `signoff sim` at each corner:
 | well on the rail, 15 um, 13 x 13 um | 22.04 ns | 0.737 uW | | |
 | well on the rail, 14 um, 14 x 14 um (kept) | 22.29 ns | 0.726 uW | 1.390 uW | 1.7973 |
 
-With the kept sizes the load bench at ff_caphigh_hot gives 18.62% and 6.48 uW at no load, the loss
+With the kept sizes (the cells of commit 76b9864; extracted pump with the schematic blocks for
+every whole-circuit and loss figure) the load bench at ff_caphigh_hot gives 18.62% and 6.48 uW at no load, the loss
 bench 1.476 uW there and 0.828 uW at tt, and circuit_capacity at fast_hot, VIN 0.45 V, 1.119 uA
 against 1.109 uA before; the ramp bench at slow_cold and fast_hot settles as before (167 and
 52 us). The clock generator bench checks the rail against each final PMOS gate among its device
